@@ -1,0 +1,55 @@
+*-------------------------------------------------------------------------------
+* guerun.spice   converter top level, cells and control
+*-------------------------------------------------------------------------------
+.subckt guerun vdda vddd vss vin vrefp vrefn ibias atb clk rst_n start
++ range0 range1 range2 range3
++ trim_os0 trim_os1 trim_os2 trim_os3 trim_os4 trim_os5 trim_os6 trim_os7 trim_os8
++ trim_cr0 trim_cr1 trim_cr2 trim_cr3 trim_cr4 trim_cr5 trim_cr6
++ atb_en code0 code1 code2 code3 code4 code5 code6 code7 done busy
+
+*-------------------------------------------------------------------------------
+* Control logic
+*-------------------------------------------------------------------------------
+XCTRL  clk rst_n start range0 range1 range2 range3
++ trim_os0 trim_os1 trim_os2 trim_os3 trim_os4 trim_os5 trim_os6 trim_os7 trim_os8
++ trim_cr0 trim_cr1 trim_cr2 trim_cr3 trim_cr4 trim_cr5 trim_cr6
++ atb_en decd run rst ref_en os_en os_neg cr_en cr_neg sel0 sel1 sel2 sel3 sel4 sel5
++ atb_on code0 code1 code2 code3 code4 code5 code6 code7 done busy vddd vss guerun_ctrl
+
+*-------------------------------------------------------------------------------
+* Phase generator
+*-------------------------------------------------------------------------------
+XCLK   clk run rst ref_en os_en os_neg cr_en cr_neg sel0 sel1 sel2 sel3 sel4 sel5 atb_on
++ dec decd strobe p1e p1eb p2e p2eb rs rsb
++ in0 in0b in1 in1b in2 in2b in3 in3b in4 in4b in5 in5b
++ rn0 rn0b rn1 rn1b rn2 rn2b rn3 rn3b rn4 rn4b rn5 rn5b
++ rp rpb rrn rrnb ctp ctpb ctn ctnb cgp cgpb cgn cgnb atbs atbsb
++ vdda vddd vss gr_clockgen
+
+*-------------------------------------------------------------------------------
+* Bias and common mode
+*-------------------------------------------------------------------------------
+XBIAS  ibias vcm nbias ncasc pbias pcasc vdda vss gr_bias
+
+*-------------------------------------------------------------------------------
+* Integrator core
+*-------------------------------------------------------------------------------
+XINT   vin vrefp vrefn vcm vout atb
++ p1e p1eb p2e p2eb rs rsb
++ in0 in0b in1 in1b in2 in2b in3 in3b in4 in4b in5 in5b
++ rn0 rn0b rn1 rn1b rn2 rn2b rn3 rn3b rn4 rn4b rn5 rn5b
++ rp rpb rrn rrnb ctp ctpb ctn ctnb cgp cgpb cgn cgnb atbs atbsb
++ nbias ncasc pbias pcasc vdda vss gr_integrator
+
+*-------------------------------------------------------------------------------
+* Comparator
+*-------------------------------------------------------------------------------
+XCMP   vout vcm strobe dec nbias vdda vss gr_comparator
+
+* estimated wire loads between cells
+CWVCM  vcm    vss 80f
+CWOUT  vout   vss 30f
+CWDEC  dec    vss 15f
+CWSTR  strobe vss 15f
+CWNB   nbias  vss 40f
+.ends guerun

@@ -1,0 +1,99 @@
+conversion: one untrimmed conversion at mid-scale on the widest range
+*-------------------------------------------------------------------------------
+* conversion.sp   whole converter, logic co-simulated in Icarus
+*-------------------------------------------------------------------------------
+.include $ROOT/rtl/guerun_ctrl.spice
+.include $ROOT/analog/guerun.spice
+
+.param vin_v   = 1.28
+.param span_v  = 2.56
+.param vstep_v = {2.56/3}
+.param t_start = 2u
+.param t_end   = {t_start + 256u}
+
+*-------------------------------------------------------------------------------
+* Supplies, references, bias
+*-------------------------------------------------------------------------------
+VDDA   vdda 0 {vdd}
+VDDD   vddd 0 {vddd}
+VREFP  refp_src 0 2.56
+RREFP  refp_src vrefp 50
+VREFN  refn_src 0 0
+RREFN  refn_src vrefn 50
+IBIAS  0 ibias 10u
+RBIAS  ibias 0 10meg
+CBIAS  ibias 0 1p
+
+*-------------------------------------------------------------------------------
+* Input and test bus
+*-------------------------------------------------------------------------------
+VIN    vin_src 0 {vin_v}
+RIN    vin_src vin 1k
+CIN    vin 0 2p
+CATB   atb 0 10p
+RATB   atb 0 10meg
+
+*-------------------------------------------------------------------------------
+* Logic inputs, 0.2 ns edges through 2 kOhm
+*-------------------------------------------------------------------------------
+* rst_n starts high and pulses low, because a level held from time zero gives the
+* co-simulation no edge.
+VCLK   clk_src   0 pulse(0 {vddd} 1u 0.2n 0.2n 499.8n 1u)
+VRSTN  rstn_src  0 pwl(0 {vddd} 100n {vddd} 100.2n 0 300n 0 300.2n {vddd})
+VSTART start_src 0 pwl(0 0 1.6u 0 1.6002u {vddd} 2.6u {vddd} 2.6002u 0)
+RCLK   clk_src   clk   2k
+RRSTN  rstn_src  rst_n 2k
+RSTART start_src start 2k
+VLOW   low  0 0
+VHIGH  high 0 {vddd}
+
+XDUT   vdda vddd 0 vin vrefp vrefn ibias atb clk rst_n start
++ low low low low
++ low low low low low low low low low
++ low low low low low low low
++ high code0 code1 code2 code3 code4 code5 code6 code7 done busy guerun
+
+CC0 code0 0 10f
+CC1 code1 0 10f
+CC2 code2 0 10f
+CC3 code3 0 10f
+CC4 code4 0 10f
+CC5 code5 0 10f
+CC6 code6 0 10f
+CC7 code7 0 10f
+
+*-------------------------------------------------------------------------------
+* Figures
+*-------------------------------------------------------------------------------
+.save v(atb) v(xdut.vout) v(xdut.vcm) v(done) v(busy) i(VDDA) i(VDDD)
++ v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+
+* V_0 is the reset level held at ATB while idle, V_256 the level held after the run
+.meas tran v0       find v(atb) at={t_start - 10n}
+.meas tran v256     find v(atb) at={t_end + 1.9u}
+.meas tran b0 find v(code0) at={t_end + 1.9u}
+.meas tran b1 find v(code1) at={t_end + 1.9u}
+.meas tran b2 find v(code2) at={t_end + 1.9u}
+.meas tran b3 find v(code3) at={t_end + 1.9u}
+.meas tran b4 find v(code4) at={t_end + 1.9u}
+.meas tran b5 find v(code5) at={t_end + 1.9u}
+.meas tran b6 find v(code6) at={t_end + 1.9u}
+.meas tran b7 find v(code7) at={t_end + 1.9u}
+.meas tran code param='floor((b0 + 2*b1 + 4*b2 + 8*b3 + 16*b4 + 32*b5 + 64*b6 + 128*b7)/vddd + 0.5)'
+.meas tran residue param='(v256 - v0)/vstep_v'
+.meas tran error_lsb param='(255/256)*(code + residue) - 255*vin_v/span_v'
+.meas tran idda avg i(VDDA) from={t_start} to={t_end}
+.meas tran iddd avg i(VDDD) from={t_start} to={t_end}
+.meas tran supply_ma param='-(idda + iddd)*1e3 + 0.010'
+.meas tran vout_min min v(xdut.vout) from={t_start + 30n} to={t_end}
+.meas tran vout_max max v(xdut.vout) from={t_start + 30n} to={t_end}
+.meas tran vcm_min  min v(xdut.vcm)  from={t_start} to={t_end}
+.meas tran vcm_max  max v(xdut.vcm)  from={t_start} to={t_end}
+.meas tran vcm_step_mv param='(vcm_max - vcm_min)*1e3'
+.meas tran done_at  when v(done)='vddd/2' rise=1
+
+.control
+set num_threads=1
+tran 5n 260.2u
+.endc
+.end
