@@ -4,7 +4,7 @@
 PYTHON ?= python3
 CONFIG := signoff/guerun.toml
 
-.PHONY: all setup rtl netlists test conversion signoff check clean
+.PHONY: all setup rtl netlists test conversion trimmed signoff check clean
 
 all: rtl
 
@@ -28,6 +28,9 @@ test: rtl
 
 conversion: rtl
 	signoff sim $(CONFIG) conversion --corner typical
+
+trimmed: rtl
+	signoff sim $(CONFIG) trimmed --corner typical
 
 signoff: rtl
 	signoff run $(CONFIG)

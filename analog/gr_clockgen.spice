@@ -11,7 +11,7 @@ XMP  y a vdd vdd sg13_hv_pmos w=1u l=0.45u       $ twice the NMOS for equal edge
 .ends gr_clockgen_inv
 
 .subckt gr_clockgen_inv2 a y vdd vss
-XMN  y a vss vss sg13_hv_nmos w=1u l=0.45u       $ drives a wide fan-out or a driver input
+XMN  y a vss vss sg13_hv_nmos w=1u l=0.45u       $ predriver of a 0.15 or 0.6 pF stage
 XMP  y a vdd vdd sg13_hv_pmos w=2u l=0.45u       $ twice the NMOS for equal edges
 .ends gr_clockgen_inv2
 
@@ -22,15 +22,6 @@ XMPA y  a vdd vdd sg13_hv_pmos w=1u l=0.45u      $ parallel, one inverter PMOS e
 XMPB y  b vdd vdd sg13_hv_pmos w=1u l=0.45u      $ parallel, one inverter PMOS each
 .ends gr_clockgen_nand2
 
-.subckt gr_clockgen_nand3 a b c y vdd vss
-XMNA y  a x1  vss sg13_hv_nmos w=1.5u l=0.45u    $ three in series, triple width
-XMNB x1 b x2  vss sg13_hv_nmos w=1.5u l=0.45u    $ three in series, triple width
-XMNC x2 c vss vss sg13_hv_nmos w=1.5u l=0.45u    $ three in series, triple width
-XMPA y  a vdd vdd sg13_hv_pmos w=1u l=0.45u      $ parallel, one inverter PMOS each
-XMPB y  b vdd vdd sg13_hv_pmos w=1u l=0.45u      $ parallel, one inverter PMOS each
-XMPC y  c vdd vdd sg13_hv_pmos w=1u l=0.45u      $ parallel, one inverter PMOS each
-.ends gr_clockgen_nand3
-
 .subckt gr_clockgen_nor2 a b y vdd vss
 XMNA y  a vss vss sg13_hv_nmos w=0.5u l=0.45u    $ parallel, one inverter NMOS each
 XMNB y  b vss vss sg13_hv_nmos w=0.5u l=0.45u    $ parallel, one inverter NMOS each
@@ -38,15 +29,15 @@ XMPA x  a vdd vdd sg13_hv_pmos w=2u l=0.45u      $ two in series, double width
 XMPB y  b x   vdd sg13_hv_pmos w=2u l=0.45u      $ two in series, double width
 .ends gr_clockgen_nor2
 
-* y = not (a1 and a2 or b)
-.subckt gr_clockgen_aoi21 a1 a2 b y vdd vss
-XMNA1 y  a1 x   vss sg13_hv_nmos w=1u l=0.45u    $ series pair, double width
-XMNA2 x  a2 vss vss sg13_hv_nmos w=1u l=0.45u    $ series pair, double width
-XMNB  y  b  vss vss sg13_hv_nmos w=0.5u l=0.45u  $ single pull-down
-XMPA1 z  a1 vdd vdd sg13_hv_pmos w=2u l=0.45u    $ two levels in series, double width
-XMPA2 z  a2 vdd vdd sg13_hv_pmos w=2u l=0.45u    $ two levels in series, double width
-XMPB  y  b  z   vdd sg13_hv_pmos w=2u l=0.45u    $ two levels in series, double width
-.ends gr_clockgen_aoi21
+* y = not ((a1 or a2) and b)
+.subckt gr_clockgen_oai21 a1 a2 b y vdd vss
+XMNA1 y  a1 x   vss sg13_hv_nmos w=1u l=0.45u    $ two levels in series, double width
+XMNA2 y  a2 x   vss sg13_hv_nmos w=1u l=0.45u    $ two levels in series, double width
+XMNB  x  b  vss vss sg13_hv_nmos w=1u l=0.45u    $ two levels in series, double width
+XMPA1 z  a1 vdd vdd sg13_hv_pmos w=2u l=0.45u    $ series pair, double width
+XMPA2 y  a2 z   vdd sg13_hv_pmos w=2u l=0.45u    $ series pair, double width
+XMPB  y  b  vdd vdd sg13_hv_pmos w=1u l=0.45u    $ single pull-up
+.ends gr_clockgen_oai21
 
 * y = not (a1 and a2 or b1 and b2)
 .subckt gr_clockgen_aoi22 a1 a2 b1 b2 y vdd vss
@@ -60,56 +51,45 @@ XMPB1 y  b1 z   vdd sg13_hv_pmos w=2u l=0.45u    $ two levels in series, double 
 XMPB2 y  b2 z   vdd sg13_hv_pmos w=2u l=0.45u    $ two levels in series, double width
 .ends gr_clockgen_aoi22
 
-*-------------------------------------------------------------------------------
-* Output drivers
-*-------------------------------------------------------------------------------
-* x = not a and xb = a, with xb one small stage later
-.subckt gr_clockgen_out a x xb vdd vss
-XMN1 x  a vss vss sg13_hv_nmos w=1u l=0.45u      $ about 0.4 mA into the 0.2 pF gate load
-XMP1 x  a vdd vdd sg13_hv_pmos w=2u l=0.45u      $ twice the NMOS for equal edges
-XINV a  m vdd vss gr_clockgen_inv
-XMN2 xb m vss vss sg13_hv_nmos w=1u l=0.45u      $ about 0.4 mA into the 0.2 pF gate load
-XMP2 xb m vdd vdd sg13_hv_pmos w=2u l=0.45u      $ twice the NMOS for equal edges
-Cwx  x  vss 10f                                  $ estimated wire load
-Cwxb xb vss 10f                                  $ estimated wire load
-.ends gr_clockgen_out
+* y = not ((a1 or a2) and (b1 or b2))
+.subckt gr_clockgen_oai22 a1 a2 b1 b2 y vdd vss
+XMNA1 y  a1 x   vss sg13_hv_nmos w=1u l=0.45u    $ two levels in series, double width
+XMNA2 y  a2 x   vss sg13_hv_nmos w=1u l=0.45u    $ two levels in series, double width
+XMNB1 x  b1 vss vss sg13_hv_nmos w=1u l=0.45u    $ two levels in series, double width
+XMNB2 x  b2 vss vss sg13_hv_nmos w=1u l=0.45u    $ two levels in series, double width
+XMPA1 za a1 vdd vdd sg13_hv_pmos w=2u l=0.45u    $ series pair, double width
+XMPA2 y  a2 za  vdd sg13_hv_pmos w=2u l=0.45u    $ series pair, double width
+XMPB1 zb b1 vdd vdd sg13_hv_pmos w=2u l=0.45u    $ series pair, double width
+XMPB2 y  b2 zb  vdd sg13_hv_pmos w=2u l=0.45u    $ series pair, double width
+.ends gr_clockgen_oai22
 
-* x = t, xb = not t, for the 0.5 pF top-plate switches
-.subckt gr_clockgen_outbig t x xb vdd vss
-XPRE1 t  a vdd vss gr_clockgen_inv2
-XPRE2 a  b vdd vss gr_clockgen_inv2
-XMN1  x  a vss vss sg13_hv_nmos w=2.5u l=0.45u   $ 2.5 times the small driver for 0.5 pF
-XMP1  x  a vdd vdd sg13_hv_pmos w=5u l=0.45u     $ twice the NMOS for equal edges
-XMN2  xb b vss vss sg13_hv_nmos w=2.5u l=0.45u   $ 2.5 times the small driver for 0.5 pF
-XMP2  xb b vdd vdd sg13_hv_pmos w=5u l=0.45u     $ twice the NMOS for equal edges
-Cwx   x  vss 20f                                 $ estimated wire load
-Cwxb  xb vss 20f                                 $ estimated wire load
-.ends gr_clockgen_outbig
+* Transmission gate, conducting while en is high
+.subckt gr_clockgen_tg a y en enb vdd vss
+XMN  y en  a vss sg13_hv_nmos w=0.5u l=0.45u     $ static select, any size passes
+XMP  y enb a vdd sg13_hv_pmos w=0.5u l=0.45u     $ static select, any size passes
+.ends gr_clockgen_tg
 
 *-------------------------------------------------------------------------------
 * Level shifter, VDDD to VDDA
 *-------------------------------------------------------------------------------
-* The input NMOS sees only VDDD on its gate, so the cross-coupled PMOS are long
-* and weak. At ss, -40 C, VDDD 1.08 V and VDDA 3.6 V the NMOS still sinks four
-* times the PMOS current, and no current flows once the pair has flipped.
-.subckt gr_clockgen_shift in out outb vdda vddd vss
-XMNI inb in  vss  vss  sg13_hv_nmos w=0.5u l=0.45u  $ local complement on VDDD
-XMPI inb in  vddd vddd sg13_hv_pmos w=1u l=0.45u    $ drives one input gate only
-XMNA na  in  vss  vss  sg13_hv_nmos w=2u l=0.45u    $ 84 uA at 1.08 V, slow and cold
-XMNB nb  inb vss  vss  sg13_hv_nmos w=2u l=0.45u    $ 84 uA at 1.08 V, slow and cold
-XMPA na  nb  vdda vdda sg13_hv_pmos w=0.3u l=2u     $ 21 uA at 3.6 V, slow and cold
-XMPB nb  na  vdda vdda sg13_hv_pmos w=0.3u l=2u     $ 21 uA at 3.6 V, slow and cold
-XOUT  na out  vdda vss gr_clockgen_inv
-XOUTB nb outb vdda vss gr_clockgen_inv
+* The second NMOS has its gate on VDDD and its source on the input, so it
+* conducts only while the input is low and no VDDD inverter is needed. The
+* cross-coupled PMOS are long and weak, so that a 1.08 V gate still flips the
+* pair at 3.6 V, slow and cold. Both nodes drive their loads directly.
+.subckt gr_clockgen_shift in q qb vdda vddd vss
+XMNA qb in   vss vss  sg13_hv_nmos w=2u l=0.45u     $ 84 uA at 1.08 V, slow and cold
+XMNB q  vddd in  vss  sg13_hv_nmos w=2u l=0.45u     $ same drive as the input NMOS
+XMPA qb q    vdda vdda sg13_hv_pmos w=0.3u l=2u     $ 21 uA at 3.6 V, slow and cold
+XMPB q  qb   vdda vdda sg13_hv_pmos w=0.3u l=2u     $ 21 uA at 3.6 V, slow and cold
 .ends gr_clockgen_shift
 
 *-------------------------------------------------------------------------------
 * Delay cells
 *-------------------------------------------------------------------------------
-* Rising edge delayed, falling edge passed at gate speed. A long NMOS discharges
-* the MOS capacitor, and the long second stage keeps the crowbar current small.
+* Rising edge of a delayed, falling edge passed at gate speed. A long NMOS
+* discharges the MOS capacitor, and the long output stage limits crowbar current.
 .subckt gr_clockgen_rise a y vdd vss
-XMN1 c a vss vss sg13_hv_nmos w=0.3u l=10u       $ weak pull-down sets the 14 to 26 ns gap
+XMN1 c a vss vss sg13_hv_nmos w=0.3u l=10u       $ weak pull-down sets the non-overlap
 XMP1 c a vdd vdd sg13_hv_pmos w=1u l=0.45u       $ fast reset of the capacitor
 XMC  vss c vss vss sg13_hv_nmos w=4u l=4u        $ MOS capacitor, about 75 fF
 XMN2 y c vss vss sg13_hv_nmos w=0.5u l=1u        $ long to limit crowbar on the slow ramp
@@ -118,164 +98,172 @@ XMP2 y c vdd vdd sg13_hv_pmos w=1u l=1u          $ long to limit crowbar on the 
 
 * Both edges delayed, for the early-to-late gap
 .subckt gr_clockgen_late a y vdd vss
-XMN1 c a vss vss sg13_hv_nmos w=0.3u l=5u        $ long pair, 4.8 to 8 ns early-to-late
+XMN1 c a vss vss sg13_hv_nmos w=0.3u l=5u        $ long pair, both edges slow
 XMP1 c a vdd vdd sg13_hv_pmos w=0.6u l=5u        $ long pair, both edges slow
 XMC  vss c vss vss sg13_hv_nmos w=3u l=3u        $ MOS capacitor, about 40 fF
-XMN2 y c vss vss sg13_hv_nmos w=0.5u l=1u        $ long to limit crowbar on the slow ramp
-XMP2 y c vdd vdd sg13_hv_pmos w=1u l=1u          $ long to limit crowbar on the slow ramp
+XMN2 y c vss vss sg13_hv_nmos w=1u l=1u          $ long to limit crowbar on the slow ramp
+XMP2 y c vdd vdd sg13_hv_pmos w=2u l=1u          $ long to limit crowbar on the slow ramp
 .ends gr_clockgen_late
 
 *-------------------------------------------------------------------------------
-* Transparent latch, open while en is high
+* Phase drivers
 *-------------------------------------------------------------------------------
-.subckt gr_clockgen_latch d en enb q vdd vss
-XMP1 p1 d   vdd vdd sg13_hv_pmos w=1u l=0.45u    $ clocked input inverter
-XMP2 x  enb p1  vdd sg13_hv_pmos w=1u l=0.45u    $ clocked input inverter
-XMN2 x  en  n1  vss sg13_hv_nmos w=0.5u l=0.45u  $ clocked input inverter
-XMN1 n1 d   vss vss sg13_hv_nmos w=0.5u l=0.45u  $ clocked input inverter
-XMP3 p2 q   vdd vdd sg13_hv_pmos w=0.3u l=0.45u  $ weak keeper
-XMP4 x  en  p2  vdd sg13_hv_pmos w=0.3u l=0.45u  $ weak keeper
-XMN4 x  enb n2  vss sg13_hv_nmos w=0.3u l=0.45u  $ weak keeper
-XMN3 n2 q   vss vss sg13_hv_nmos w=0.3u l=0.45u  $ weak keeper
-XINV x  q   vdd vss gr_clockgen_inv
-.ends gr_clockgen_latch
+* x = a, xb = not a, for the 0.15 pF top-plate switches
+.subckt gr_clockgen_early a x xb vdd vss
+XPRE  a  m  vdd vss gr_clockgen_inv2
+XMN1  xb a  vss vss sg13_hv_nmos w=1.5u l=0.45u  $ about 1 ns into 0.15 pF, slow corner
+XMP1  xb a  vdd vdd sg13_hv_pmos w=3u l=0.45u    $ twice the NMOS for equal edges
+XMN2  x  m  vss vss sg13_hv_nmos w=1.5u l=0.45u  $ about 1 ns into 0.15 pF, slow corner
+XMP2  x  m  vdd vdd sg13_hv_pmos w=3u l=0.45u    $ twice the NMOS for equal edges
+Cwx   x  vss 15f                                 $ estimated wire load
+Cwxb  xb vss 15f                                 $ estimated wire load
+.ends gr_clockgen_early
+
+* x = not a drives first, xb = a one predriver later, for the 0.6 pF late switches
+.subckt gr_clockgen_latedrv a x xb vdd vss
+XPRE  a  m  vdd vss gr_clockgen_inv2
+XMN1  x  a  vss vss sg13_hv_nmos w=4u l=0.45u    $ about 1.5 ns into 0.6 pF, slow corner
+XMP1  x  a  vdd vdd sg13_hv_pmos w=8u l=0.45u    $ twice the NMOS for equal edges
+XMN2  xb m  vss vss sg13_hv_nmos w=4u l=0.45u    $ about 1.5 ns into 0.6 pF, slow corner
+XMP2  xb m  vdd vdd sg13_hv_pmos w=8u l=0.45u    $ twice the NMOS for equal edges
+Cwx   x  vss 30f                                 $ estimated wire load
+Cwxb  xb vss 30f                                 $ estimated wire load
+.ends gr_clockgen_latedrv
 
 *-------------------------------------------------------------------------------
 * Clock generator
 *-------------------------------------------------------------------------------
 .subckt gr_clockgen clk run rst ref_en os_en os_neg cr_en cr_neg sel0 sel1 sel2 sel3 sel4 sel5
-+ atb_en dec decd strobe p1e p1eb p2e p2eb rs rsb in0 in0b in1 in1b in2 in2b in3 in3b in4 in4b
-+ in5 in5b rn0 rn0b rn1 rn1b rn2 rn2b rn3 rn3b rn4 rn4b rn5 rn5b rp rpb rrn rrnb ctp ctpb ctn ctnb
-+ cgp cgpb cgn cgnb atbs atbsb vdda vddd vss
++ atb_en dec decd strobe p1e p1eb p2e p2eb p1d p1db p2d p2db rs rsb s0 s0b s1 s1b s2 s2b s3 s3b
++ s4 s4b s5 s5b rpb rrn ctpb ctn cgpb cgn atbs atbsb vdda vddd vss
 
 * Level shifters
 XSCLK  clk    clka   clkb   vdda vddd vss gr_clockgen_shift
 XSRUN  run    runa   runb   vdda vddd vss gr_clockgen_shift
 XSRST  rst    rsta   rstb   vdda vddd vss gr_clockgen_shift
-XSREF  ref_en refa   refb   vdda vddd vss gr_clockgen_shift
-XSOSE  os_en  osena  osenx  vdda vddd vss gr_clockgen_shift
 XSOSN  os_neg osneg  osnegb vdda vddd vss gr_clockgen_shift
-XSCRE  cr_en  crena  crenx  vdda vddd vss gr_clockgen_shift
 XSCRN  cr_neg crneg  crnegb vdda vddd vss gr_clockgen_shift
-XSSEL0 sel0   s0     sb0    vdda vddd vss gr_clockgen_shift
-XSSEL1 sel1   s1     sb1    vdda vddd vss gr_clockgen_shift
-XSSEL2 sel2   s2     sb2    vdda vddd vss gr_clockgen_shift
-XSSEL3 sel3   s3     sb3    vdda vddd vss gr_clockgen_shift
-XSSEL4 sel4   s4     sb4    vdda vddd vss gr_clockgen_shift
-XSSEL5 sel5   s5     sb5    vdda vddd vss gr_clockgen_shift
-XSATB  atb_en atba   atbb   vdda vddd vss gr_clockgen_shift
 
-* Phase 1 request and strobe
-* The strobe waits for p2d through a long stage so that it rises after the late
-* phase 2 switches have opened.
-XN1    clka   e2lb   n1     vdda vss gr_clockgen_nand2
-XSTRB  n1     strobe vdda vss gr_clockgen_inv2
-XS1    n1     q1     vdda vss gr_clockgen_inv
-Cwstr  strobe vss    10f                          $ estimated wire load
-
-* Phase 1 early and late
-XD1    q1     e1     vdda vss gr_clockgen_rise
-XO1    e1     p1e    p1eb   vdda vss gr_clockgen_outbig
-XE1    e1     e1a    vdda vss gr_clockgen_inv2
-XL1    e1a    l1x    vdda vss gr_clockgen_late
-XL1B   l1x    l1     vdda vss gr_clockgen_inv2
-XL1N   l1     l1b    vdda vss gr_clockgen_inv
-Cwl1   l1     vss    20f                          $ estimated wire load
-
-* Phase 2 request, gated by run
-XN2    clkb   runa   l1b    n2     vdda vss gr_clockgen_nand3
-XS2    n2     q2     vdda vss gr_clockgen_inv
-
-* Phase 2 early and late
-XD2    q2     e2     vdda vss gr_clockgen_rise
-XO2    e2     p2e    p2eb   vdda vss gr_clockgen_outbig
-XE2    e2     e2a    vdda vss gr_clockgen_inv2
-XL2    e2a    l2x    vdda vss gr_clockgen_late
-XL2B   l2x    l2     vdda vss gr_clockgen_inv2
-XL2N1  l2     e2lx1  vdda vss gr_clockgen_inv
-XMSN   e2lx2  e2lx1  vss  vss  sg13_hv_nmos w=0.3u l=8u   $ long stage, about 2 ns
-XMSP   e2lx2  e2lx1  vdda vdda sg13_hv_pmos w=0.6u l=8u   $ long stage, about 2 ns
-XL2N3  e2lx2  e2lb   vdda vss gr_clockgen_inv
-Cwl2   l2     vss    20f                          $ estimated wire load
-
-* Cycle controls held through phase 2
-* ref_en, os_en and cr_en change on the clk rise, before p2d has fallen. They
-* are latched while strobe is high so that no late switch moves before p2e opens.
-XLREF  refa   q1     n1     refq   vdda vss gr_clockgen_latch
-XLOSE  osena  q1     n1     osenq  vdda vss gr_clockgen_latch
-XLCRE  crena  q1     n1     crenq  vdda vss gr_clockgen_latch
-XIOSE  osenq  osenqb vdda vss gr_clockgen_inv
-
-* Decision
-XDEC1  dec    decb   vdda vss gr_clockgen_inv
-XDEC2  decb   deca   vdda vss gr_clockgen_inv
-XACT   deca   refq   actb   vdda vss gr_clockgen_nand2
-XACTI  actb   act    vdda vss gr_clockgen_inv
-XACG   act    crenq  actgb  vdda vss gr_clockgen_nand2
-XACGI  actgb  actg   vdda vss gr_clockgen_inv
-
-* Decision level-down on VDDD
-XMDN1  decdb  dec    vss  vss  sg13_hv_nmos w=0.3u l=0.45u  $ gate takes the full VDDA swing
-XMDP1  decdb  dec    vddd vddd sg13_hv_pmos w=0.6u l=0.45u  $ twice the NMOS for equal edges
-XMDN2  decd   decdb  vss  vss  sg13_hv_nmos w=0.5u l=0.45u  $ 10 fF bridge input
-XMDP2  decd   decdb  vddd vddd sg13_hv_pmos w=1u l=0.45u    $ twice the NMOS for equal edges
-
-* Reset
-XGRS   e1     rsta   grs    vdda vss gr_clockgen_nand2
-XORS   grs    rs     rsb    vdda vss gr_clockgen_out
-
-* Input groups
-XGIN0  l1     s0     gin0   vdda vss gr_clockgen_nand2
-XGIN1  l1     s1     gin1   vdda vss gr_clockgen_nand2
-XGIN2  l1     s2     gin2   vdda vss gr_clockgen_nand2
-XGIN3  l1     s3     gin3   vdda vss gr_clockgen_nand2
-XGIN4  l1     s4     gin4   vdda vss gr_clockgen_nand2
-XGIN5  l1     s5     gin5   vdda vss gr_clockgen_nand2
-XOIN0  gin0   in0    in0b   vdda vss gr_clockgen_out
-XOIN1  gin1   in1    in1b   vdda vss gr_clockgen_out
-XOIN2  gin2   in2    in2b   vdda vss gr_clockgen_out
-XOIN3  gin3   in3    in3b   vdda vss gr_clockgen_out
-XOIN4  gin4   in4    in4b   vdda vss gr_clockgen_out
-XOIN5  gin5   in5    in5b   vdda vss gr_clockgen_out
-
-* Bottom plates to VREFN
-XGRN0  l2     sb0    grn0   vdda vss gr_clockgen_nor2
-XGRN1  l2     sb1    grn1   vdda vss gr_clockgen_nor2
-XGRN2  l2     sb2    grn2   vdda vss gr_clockgen_nor2
-XGRN3  l2     sb3    grn3   vdda vss gr_clockgen_nor2
-XGRN4  l2     sb4    grn4   vdda vss gr_clockgen_nor2
-XGRN5  l2     sb5    grn5   vdda vss gr_clockgen_nor2
-XORN0  grn0   rn0    rn0b   vdda vss gr_clockgen_out
-XORN1  grn1   rn1    rn1b   vdda vss gr_clockgen_out
-XORN2  grn2   rn2    rn2b   vdda vss gr_clockgen_out
-XORN3  grn3   rn3    rn3b   vdda vss gr_clockgen_out
-XORN4  grn4   rn4    rn4b   vdda vss gr_clockgen_out
-XORN5  grn5   rn5    rn5b   vdda vss gr_clockgen_out
-
-* Reference capacitor
-XGRP   l2     act    grp    vdda vss gr_clockgen_nand2
-XORP   grp    rp     rpb    vdda vss gr_clockgen_out
-XGRR   l2     actb   l1     grr    vdda vss gr_clockgen_aoi21
-XORR   grr    rrn    rrnb   vdda vss gr_clockgen_out
-
-* Offset trim capacitor
-XXCT   osneg  osenqb osnegb osenq  ctsel  vdda vss gr_clockgen_aoi22
-XXCN   osneg  osenq  osnegb osenqb cnsel  vdda vss gr_clockgen_aoi22
-XGCT   l1     osnegb l2     ctsel  gct    vdda vss gr_clockgen_aoi22
-XGCN   l1     osneg  l2     cnsel  gcn    vdda vss gr_clockgen_aoi22
-XOCT   gct    ctp    ctpb   vdda vss gr_clockgen_out
-XOCN   gcn    ctn    ctnb   vdda vss gr_clockgen_out
-
-* Gain trim capacitor
-XXGN   crneg  actgb  crnegb actg   gnsel  vdda vss gr_clockgen_aoi22
-XXGP   crneg  actg   crnegb actgb  gpsel  vdda vss gr_clockgen_aoi22
-XGGN   l1     crnegb l2     gnsel  ggn    vdda vss gr_clockgen_aoi22
-XGGP   l1     crneg  l2     gpsel  ggp    vdda vss gr_clockgen_aoi22
-XOGN   ggn    cgn    cgnb   vdda vss gr_clockgen_out
-XOGP   ggp    cgp    cgpb   vdda vss gr_clockgen_out
+* Group selects
+XSSEL0 sel0   s0     s0b    vdda vddd vss gr_clockgen_shift
+XSSEL1 sel1   s1     s1b    vdda vddd vss gr_clockgen_shift
+XSSEL2 sel2   s2     s2b    vdda vddd vss gr_clockgen_shift
+XSSEL3 sel3   s3     s3b    vdda vddd vss gr_clockgen_shift
+XSSEL4 sel4   s4     s4b    vdda vddd vss gr_clockgen_shift
+XSSEL5 sel5   s5     s5b    vdda vddd vss gr_clockgen_shift
 
 * Test bus switch
-XGATB  atba   runb   gatb   vdda vss gr_clockgen_nand2
-XOATB  gatb   atbs   atbsb  vdda vss gr_clockgen_out
+* atbsb is pulled low while atb_en is high and run is low, atbs otherwise. The
+* atb_en source branch is blocked by runb, so that it never feeds the runa branch.
+XMTA   atbsb  atb_en xta    vss  sg13_hv_nmos w=2u l=0.45u    $ VDDD gate, as in the shifter
+XMTB   xta    runb   vss    vss  sg13_hv_nmos w=1u l=0.45u    $ VDDA gate, strong enough
+XMTC   atbs   runb   xtc    vss  sg13_hv_nmos w=1u l=0.45u    $ VDDA gate, strong enough
+XMTD   xtc    vddd   atb_en vss  sg13_hv_nmos w=2u l=0.45u    $ conducts while atb_en is low
+XMTE   atbs   runa   vss    vss  sg13_hv_nmos w=1u l=0.45u    $ VDDA gate, strong enough
+XMTP1  atbsb  atbs   vdda   vdda sg13_hv_pmos w=0.3u l=2u     $ weak, as in the shifter
+XMTP2  atbs   atbsb  vdda   vdda sg13_hv_pmos w=0.3u l=2u     $ weak, as in the shifter
+
+* Phase 1 request and strobe
+* The strobe is the phase 1 request itself, so it leads p1e by the rising delay.
+* It waits for p2d, the later of the phase 2 late pair.
+XMRN1  strobe clkb   vss    vss  sg13_hv_nmos w=0.5u l=0.45u  $ parallel, one inverter NMOS each
+XMRN2  strobe p2d    vss    vss  sg13_hv_nmos w=0.5u l=0.45u  $ parallel, one inverter NMOS each
+XMRP1  xrq    clkb   vdda   vdda sg13_hv_pmos w=1u l=0.45u    $ narrow, so the strobe trails the late outputs
+XMRP2  strobe p2d    xrq    vdda sg13_hv_pmos w=1u l=0.45u    $ narrow, so the strobe trails the late outputs
+Cwstr  strobe vss    10f                                      $ estimated wire load
+
+* Phase 1 early and late
+XD1    strobe e1     vdda vss gr_clockgen_rise
+XO1    e1     p1e    p1eb   vdda vss gr_clockgen_early
+XL1    p1eb   l1x    vdda vss gr_clockgen_late
+XLD1   l1x    p1d    p1db   vdda vss gr_clockgen_latedrv
+
+* Phase 2 request, gated by run
+* The NAND pull-down is the weak stage of the rising delay. The request waits
+* for p1db, the later of the phase 1 late pair.
+XMQA   q2     clkb   q2a    vss  sg13_hv_nmos w=1u l=0.45u    $ stack above the weak device
+XMQB   q2a    runa   q2b    vss  sg13_hv_nmos w=1u l=0.45u    $ stack above the weak device
+XMQC   q2b    p1db   vss    vss  sg13_hv_nmos w=0.3u l=10u    $ weak pull-down sets the non-overlap
+XMQPA  q2     clkb   vdda   vdda sg13_hv_pmos w=1u l=0.45u    $ fast reset at the clk rise
+XMQPB  q2     runa   vdda   vdda sg13_hv_pmos w=1u l=0.45u    $ fast reset when run falls
+XMQPC  q2     p1db   vdda   vdda sg13_hv_pmos w=1u l=0.45u    $ fast reset while p1d is high
+XMQCAP vss    q2     vss    vss  sg13_hv_nmos w=4u l=4u       $ MOS capacitor, about 75 fF
+XMQN2  e2     q2     vss    vss  sg13_hv_nmos w=0.5u l=1u     $ long to limit crowbar on the slow ramp
+XMQP2  e2     q2     vdda   vdda sg13_hv_pmos w=1u l=1u       $ long to limit crowbar on the slow ramp
+
+* Phase 2 early and late
+XO2    e2     p2e    p2eb   vdda vss gr_clockgen_early
+XL2    p2e    l2x    vdda vss gr_clockgen_late
+XLD2   l2x    p2db   p2d    vdda vss gr_clockgen_latedrv
+
+* Reset
+XGRS   p1eb   rstb   rs     vdda vss gr_clockgen_nor2
+XIRS   rs     rsb    vdda vss gr_clockgen_inv
+Cwrs   rs     vss    5f                                       $ estimated wire load
+Cwrsb  rsb    vss    5f                                       $ estimated wire load
+
+* Cycle controls held through phase 2
+* ref_en, os_en and cr_en change on the clk rise, before p2d has fallen. Each
+* is caught in a clocked shifter that is written only while e1 is high, so no
+* late switch moves before p2e and p2d have opened. The NMOS keepers hold the
+* low node against the late edges coupled in through the output gates. A source
+* branch on a VDDD input is blocked in series whenever a parallel branch
+* conducts, so that no static current is drawn from the input.
+XMAP1  actr   actrb  vdda   vdda sg13_hv_pmos w=0.3u l=2u     $ weak, as in the shifter
+XMAP2  actrb  actr   vdda   vdda sg13_hv_pmos w=0.3u l=2u     $ weak, as in the shifter
+XMAK1  actr   actrb  vss    vss  sg13_hv_nmos w=0.3u l=0.45u  $ keeper, never fights a write
+XMAK2  actrb  actr   vss    vss  sg13_hv_nmos w=0.3u l=0.45u  $ keeper, never fights a write
+XMAS1  actrb  e1     xas1   vss  sg13_hv_nmos w=1u l=0.45u    $ write enable
+XMAS2  xas1   dec    xas2   vss  sg13_hv_nmos w=1u l=0.45u    $ VDDA gate, strong enough
+XMAS3  xas2   ref_en vss    vss  sg13_hv_nmos w=2u l=0.45u    $ VDDD gate, as in the shifter
+XMAR1  actr   e1     xar    vss  sg13_hv_nmos w=1u l=0.45u    $ write enable
+XMAR2  xar    decb   vss    vss  sg13_hv_nmos w=1u l=0.45u    $ VDDA gate, strong enough
+XMAR3  xar    dec    xar3   vss  sg13_hv_nmos w=1u l=0.45u    $ blocks the source branch
+XMAR4  xar3   vddd   ref_en vss  sg13_hv_nmos w=2u l=0.45u    $ conducts while ref_en is low
+
+XMGP1  actg   actgb  vdda   vdda sg13_hv_pmos w=0.3u l=2u     $ weak, as in the shifter
+XMGP2  actgb  actg   vdda   vdda sg13_hv_pmos w=0.3u l=2u     $ weak, as in the shifter
+XMGK1  actg   actgb  vss    vss  sg13_hv_nmos w=0.3u l=0.45u  $ keeper, never fights a write
+XMGK2  actgb  actg   vss    vss  sg13_hv_nmos w=0.3u l=0.45u  $ keeper, never fights a write
+XMGS1  actgb  e1     xgs1   vss  sg13_hv_nmos w=1u l=0.45u    $ write enable
+XMGS2  xgs1   actr   xgs2   vss  sg13_hv_nmos w=1u l=0.45u    $ VDDA gate, strong enough
+XMGS3  xgs2   cr_en  vss    vss  sg13_hv_nmos w=2u l=0.45u    $ VDDD gate, as in the shifter
+XMGR1  actg   e1     xgr    vss  sg13_hv_nmos w=1u l=0.45u    $ write enable
+XMGR2  xgr    actrb  vss    vss  sg13_hv_nmos w=1u l=0.45u    $ VDDA gate, strong enough
+XMGR3  xgr    actr   xgr3   vss  sg13_hv_nmos w=1u l=0.45u    $ blocks the source branch
+XMGR4  xgr3   vddd   cr_en  vss  sg13_hv_nmos w=2u l=0.45u    $ conducts while cr_en is low
+
+XMOP1  osen   osenb  vdda   vdda sg13_hv_pmos w=0.3u l=2u     $ weak, as in the shifter
+XMOP2  osenb  osen   vdda   vdda sg13_hv_pmos w=0.3u l=2u     $ weak, as in the shifter
+XMOK1  osen   osenb  vss    vss  sg13_hv_nmos w=0.3u l=0.45u  $ keeper, never fights a write
+XMOK2  osenb  osen   vss    vss  sg13_hv_nmos w=0.3u l=0.45u  $ keeper, never fights a write
+XMOS1  osenb  e1     xos1   vss  sg13_hv_nmos w=1u l=0.45u    $ write enable
+XMOS2  xos1   os_en  vss    vss  sg13_hv_nmos w=2u l=0.45u    $ VDDD gate, as in the shifter
+XMOR1  osen   e1     xos0   vss  sg13_hv_nmos w=1u l=0.45u    $ write enable
+XMOR2  xos0   vddd   os_en  vss  sg13_hv_nmos w=2u l=0.45u    $ conducts while os_en is low
+
+* Trim sign selects
+* tsel = os_en xnor os_neg, gsel = act_g xor cr_neg
+XTT1   osen   tsel   osneg  osnegb vdda vss gr_clockgen_tg
+XTT0   osenb  tsel   osnegb osneg  vdda vss gr_clockgen_tg
+XTG1   actgb  gsel   crneg  crnegb vdda vss gr_clockgen_tg
+XTG0   actg   gsel   crnegb crneg  vdda vss gr_clockgen_tg
+
+* Decision
+XDEC   dec    decb   vdda vss gr_clockgen_inv
+XMDN   decd   decb   vss  vss  sg13_hv_nmos w=0.5u l=0.45u    $ gate takes the full VDDA swing
+XMDP   decd   decb   vddd vddd sg13_hv_pmos w=1u l=0.45u      $ twice the NMOS for equal edges
+
+* Reference capacitor
+XGRP   p2d    actr   rpb    vdda vss gr_clockgen_nand2
+XGRR   p2db   actr   p1db   rrn    vdda vss gr_clockgen_oai21
+
+* Offset trim capacitor
+XGCP   p1d    osnegb p2d    tsel   ctpb   vdda vss gr_clockgen_aoi22
+XGCN   p1db   osnegb p2db   tsel   ctn    vdda vss gr_clockgen_oai22
+
+* Gain trim capacitor
+XGGP   p1d    crneg  p2d    gsel   cgpb   vdda vss gr_clockgen_aoi22
+XGGN   p1db   crneg  p2db   gsel   cgn    vdda vss gr_clockgen_oai22
 
 .ends gr_clockgen

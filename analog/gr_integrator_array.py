@@ -13,14 +13,18 @@ END = "* end input groups\n"
 
 
 def group_lines(group, units):
-    bottom = f"bin{group}"
+    bottom, source = f"bin{group}", f"src{group}"
+    width = max(1, units)
     lines = [f"* group G{group}, {units} unit{'s' if units > 1 else ''}"]
     for unit in range(units):
         lines.append(f"XCI{group}_{unit:02d} top {bottom} {UNIT}")
-    width = max(1, units)
-    lines.append(f"XSI{group} vin {bottom} in{group} in{group}b vdda vss "
-                 f"gr_integrator_tg wn={width}u wp={2 * width}u")
-    lines.append(f"XSN{group} {bottom} rn{group} vrefn vss "
+    lines.append(f"XSS{group} vin {source} s{group} s{group}b vdda vss "
+                 f"gr_integrator_tg wn={2 * width}u wp={4 * width}u")
+    lines.append(f"XSP{group} {source} s{group}b vrefn vss "
+                 f"sg13_hv_nmos w={width}u l=0.45u")
+    lines.append(f"XSI{group} {source} {bottom} p1d p1db vdda vss "
+                 f"gr_integrator_tg wn={2 * width}u wp={4 * width}u")
+    lines.append(f"XSN{group} {bottom} p2d vrefn vss "
                  f"sg13_hv_nmos w={width}u l=0.45u")
     lines.append(f"CWB{group} {bottom} vss {10 * units}f")
     return lines

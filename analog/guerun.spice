@@ -20,10 +20,9 @@ XCTRL  clk rst_n start range0 range1 range2 range3
 * Phase generator
 *-------------------------------------------------------------------------------
 XCLK   clk run rst ref_en os_en os_neg cr_en cr_neg sel0 sel1 sel2 sel3 sel4 sel5 atb_on
-+ dec decd strobe p1e p1eb p2e p2eb rs rsb
-+ in0 in0b in1 in1b in2 in2b in3 in3b in4 in4b in5 in5b
-+ rn0 rn0b rn1 rn1b rn2 rn2b rn3 rn3b rn4 rn4b rn5 rn5b
-+ rp rpb rrn rrnb ctp ctpb ctn ctnb cgp cgpb cgn cgnb atbs atbsb
++ dec decd strobe p1e p1eb p2e p2eb p1d p1db p2d p2db rs rsb
++ s0 s0b s1 s1b s2 s2b s3 s3b s4 s4b s5 s5b
++ rpb rrn ctpb ctn cgpb cgn atbs atbsb
 + vdda vddd vss gr_clockgen
 
 *-------------------------------------------------------------------------------
@@ -35,10 +34,9 @@ XBIAS  ibias vcm nbias ncasc pbias pcasc vdda vss gr_bias
 * Integrator core
 *-------------------------------------------------------------------------------
 XINT   vin vrefp vrefn vcm vout atb
-+ p1e p1eb p2e p2eb rs rsb
-+ in0 in0b in1 in1b in2 in2b in3 in3b in4 in4b in5 in5b
-+ rn0 rn0b rn1 rn1b rn2 rn2b rn3 rn3b rn4 rn4b rn5 rn5b
-+ rp rpb rrn rrnb ctp ctpb ctn ctnb cgp cgpb cgn cgnb atbs atbsb
++ p1e p1eb p2e p2eb p1d p1db p2d p2db rs rsb
++ s0 s0b s1 s1b s2 s2b s3 s3b s4 s4b s5 s5b
++ rpb rrn ctpb ctn cgpb cgn atbs atbsb
 + nbias ncasc pbias pcasc vdda vss gr_integrator
 
 *-------------------------------------------------------------------------------

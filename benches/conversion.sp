@@ -8,15 +8,23 @@ conversion: one untrimmed conversion at mid-scale on the widest range
 .param vin_v   = 1.28
 .param span_v  = 2.56
 .param vstep_v = {2.56/3}
+.param vrefp_v = 2.56
+
+* range and trim pins, one parameter a bit
+.param range_b0=0 range_b1=0 range_b2=0 range_b3=0
+.param os_b0=0 os_b1=0 os_b2=0 os_b3=0 os_b4=0 os_b5=0 os_b6=0 os_b7=0 os_b8=0
+.param cr_b0=0 cr_b1=0 cr_b2=0 cr_b3=0 cr_b4=0 cr_b5=0 cr_b6=0
 .param t_start = 2u
 .param t_end   = {t_start + 256u}
 
 *-------------------------------------------------------------------------------
 * Supplies, references, bias
 *-------------------------------------------------------------------------------
-VDDA   vdda 0 {vdd}
-VDDD   vddd 0 {vddd}
-VREFP  refp_src 0 2.56
+* Supplies ramp up in 200 ns and the run starts from rest (uic), so no operating
+* point of the bistable level shifters is needed.
+VDDA   vdda 0 pwl(0 0 200n {vdd})
+VDDD   vddd 0 pwl(0 0 200n {vddd})
+VREFP  refp_src 0 {vrefp_v}
 RREFP  refp_src vrefp 50
 VREFN  refn_src 0 0
 RREFN  refn_src vrefn 50
@@ -44,14 +52,54 @@ VSTART start_src 0 pwl(0 0 1.6u 0 1.6002u {vddd} 2.6u {vddd} 2.6002u 0)
 RCLK   clk_src   clk   2k
 RRSTN  rstn_src  rst_n 2k
 RSTART start_src start 2k
-VLOW   low  0 0
-VHIGH  high 0 {vddd}
+VATB   atben_src 0 {vddd}
+RATBEN atben_src atb_en 2k
+VRG0   rg0_src 0 {vddd*range_b0}
+VRG1   rg1_src 0 {vddd*range_b1}
+VRG2   rg2_src 0 {vddd*range_b2}
+VRG3   rg3_src 0 {vddd*range_b3}
+RRG0   rg0_src rg0 2k
+RRG1   rg1_src rg1 2k
+RRG2   rg2_src rg2 2k
+RRG3   rg3_src rg3 2k
+VOS0   os0_src 0 {vddd*os_b0}
+VOS1   os1_src 0 {vddd*os_b1}
+VOS2   os2_src 0 {vddd*os_b2}
+VOS3   os3_src 0 {vddd*os_b3}
+VOS4   os4_src 0 {vddd*os_b4}
+VOS5   os5_src 0 {vddd*os_b5}
+VOS6   os6_src 0 {vddd*os_b6}
+VOS7   os7_src 0 {vddd*os_b7}
+VOS8   os8_src 0 {vddd*os_b8}
+ROS0   os0_src os0 2k
+ROS1   os1_src os1 2k
+ROS2   os2_src os2 2k
+ROS3   os3_src os3 2k
+ROS4   os4_src os4 2k
+ROS5   os5_src os5 2k
+ROS6   os6_src os6 2k
+ROS7   os7_src os7 2k
+ROS8   os8_src os8 2k
+VCR0   cr0_src 0 {vddd*cr_b0}
+VCR1   cr1_src 0 {vddd*cr_b1}
+VCR2   cr2_src 0 {vddd*cr_b2}
+VCR3   cr3_src 0 {vddd*cr_b3}
+VCR4   cr4_src 0 {vddd*cr_b4}
+VCR5   cr5_src 0 {vddd*cr_b5}
+VCR6   cr6_src 0 {vddd*cr_b6}
+RCR0   cr0_src cr0 2k
+RCR1   cr1_src cr1 2k
+RCR2   cr2_src cr2 2k
+RCR3   cr3_src cr3 2k
+RCR4   cr4_src cr4 2k
+RCR5   cr5_src cr5 2k
+RCR6   cr6_src cr6 2k
 
 XDUT   vdda vddd 0 vin vrefp vrefn ibias atb clk rst_n start
-+ low low low low
-+ low low low low low low low low low
-+ low low low low low low low
-+ high code0 code1 code2 code3 code4 code5 code6 code7 done busy guerun
++ rg0 rg1 rg2 rg3
++ os0 os1 os2 os3 os4 os5 os6 os7 os8
++ cr0 cr1 cr2 cr3 cr4 cr5 cr6
++ atb_en code0 code1 code2 code3 code4 code5 code6 code7 done busy guerun
 
 CC0 code0 0 10f
 CC1 code1 0 10f
@@ -92,8 +140,13 @@ CC7 code7 0 10f
 .meas tran vcm_step_mv param='(vcm_max - vcm_min)*1e3'
 .meas tran done_at  when v(done)='vddd/2' rise=1
 
+* ngspice tightens trtol to 1 once XSPICE devices are present. Restoring 7 cuts
+* the timepoints by 40 %, with 0.06 mV of difference after three cycles.
+.options xtrtol=7
+
 .control
 set num_threads=1
-tran 5n 260.2u
+tran 5n 260.2u uic
+quit
 .endc
 .end

@@ -10,7 +10,7 @@ GAINS = (1, 1.5, 2, 3, 4, 6, 8, 12, 16)
 GROUPS = ((0, 1), (0, 2), (0, 1, 2), (0, 1, 3), (0, 1, 2, 3), (0, 1, 2, 4),
           (0, 1, 2, 3, 4), (0, 1, 2, 3, 5), (0, 1, 2, 3, 4, 5))
 FIRST_US = 2
-EDGE_NS = 0.2
+EDGE_NS = 1
 
 HEAD = """gain: gain of every range relative to the widest
 *-------------------------------------------------------------------------------
@@ -18,13 +18,14 @@ HEAD = """gain: gain of every range relative to the widest
 *-------------------------------------------------------------------------------
 * Each range gets two reset cycles, one at half its span and one at zero input.
 * Their step difference is the range's gain, free of offset; the zero-input step
-* on range 8 is the offset.
+* on range 8 is the offset. The phases come from the bench through 200 Ohm with
+* 1 ns edges, because the ratio does not depend on the phase generator and the
+* 30-sample run must stay short.
 
 *-------------------------------------------------------------------------------
 * Supplies, references, bias
 *-------------------------------------------------------------------------------
 VDDA   vdda 0 {vdd}
-VDDD   vddd 0 {vddd}
 VREFP  refp_src 0 2.56
 RREFP  refp_src vrefp 50
 VREFN  refn_src 0 0
@@ -35,39 +36,46 @@ CBIAS  ibias 0 1p
 XBIAS  ibias vcm nbias ncasc pbias pcasc vdda 0 gr_bias
 
 *-------------------------------------------------------------------------------
-* Logic drive, 0.2 ns edges through 2 kOhm
+* Phase drive
 *-------------------------------------------------------------------------------
-* The clock starts high, so the run opens in phase 1 with C_O reset and every node
-* has a DC path.
-VCLK   clk_src 0 pulse({vddd} 0 0.5u 0.2n 0.2n 499.8n 1u)
-RCLK   clk_src clk 2k
-VHIGH  high 0 {vddd}
-VLOW   low 0 0
-RRUN   high run 2k
-RRST   high rst 2k
-RLOW   low lowd 2k
+* The run opens in phase 1 with C_O reset, so every node has a DC path. C_O is
+* reset in every phase 1.
+.param tr=1n
+VP1E   p1e_s  0 pulse({vdd} 0 500n {tr} {tr} 519n 1u)
+VP1EB  p1eb_s 0 pulse(0 {vdd} 500n {tr} {tr} 519n 1u)
+VP1D   p1d_s  0 pulse({vdd} 0 505n {tr} {tr} 519n 1u)
+VP1DB  p1db_s 0 pulse(0 {vdd} 505n {tr} {tr} 519n 1u)
+VP2E   p2e_s  0 pulse(0 {vdd} 520n {tr} {tr} 479n 1u)
+VP2EB  p2eb_s 0 pulse({vdd} 0 520n {tr} {tr} 479n 1u)
+VP2D   p2d_s  0 pulse(0 {vdd} 525n {tr} {tr} 479n 1u)
+VP2DB  p2db_s 0 pulse({vdd} 0 525n {tr} {tr} 479n 1u)
+RP1E   p1e_s  p1e  200
+RP1EB  p1eb_s p1eb 200
+RP1D   p1d_s  p1d  200
+RP1DB  p1db_s p1db 200
+RP2E   p2e_s  p2e  200
+RP2EB  p2eb_s p2eb 200
+RP2D   p2d_s  p2d  200
+RP2DB  p2db_s p2db 200
+RRS    p1e_s  rs   200
+RRSB   p1eb_s rsb  200
+VHI    hi 0 {vdd}
+VLO    lo 0 0
 """
 
 TAIL = """
 *-------------------------------------------------------------------------------
-* Cells
+* Core
 *-------------------------------------------------------------------------------
-XCLK   clk run rst lowd lowd lowd lowd lowd sel0 sel1 sel2 sel3 sel4 sel5 lowd
-+ 0 decd strobe p1e p1eb p2e p2eb rs rsb
-+ in0 in0b in1 in1b in2 in2b in3 in3b in4 in4b in5 in5b
-+ rn0 rn0b rn1 rn1b rn2 rn2b rn3 rn3b rn4 rn4b rn5 rn5b
-+ rp rpb rrn rrnb ctp ctpb ctn ctnb cgp cgpb cgn cgnb atbs atbsb
-+ vdda vddd 0 gr_clockgen
+* No reference moves, trims rest, test bus open.
 XINT   vin vrefp vrefn vcm vout atb
-+ p1e p1eb p2e p2eb rs rsb
-+ in0 in0b in1 in1b in2 in2b in3 in3b in4 in4b in5 in5b
-+ rn0 rn0b rn1 rn1b rn2 rn2b rn3 rn3b rn4 rn4b rn5 rn5b
-+ rp rpb rrn rrnb ctp ctpb ctn ctnb cgp cgpb cgn cgnb atbs atbsb
++ p1e p1eb p2e p2eb p1d p1db p2d p2db rs rsb
++ s0 s0b s1 s1b s2 s2b s3 s3b s4 s4b s5 s5b
++ hi hi lo lo hi hi lo hi
 + nbias ncasc pbias pcasc vdda 0 gr_integrator
 
-* next stage loads: comparator input, level-down input, test bus
+* next stage loads: comparator input, test bus
 CCMP   vout 0 60f
-CDECD  decd 0 10f
 CATB   atb 0 10p
 RATB   atb 0 10meg
 """
@@ -103,9 +111,10 @@ def main():
               "* group selects per range"]
     for group in range(6):
         selected = [1 if group in GROUPS[index] else 0 for index, _ in cycles]
-        source = pwl_scaled(selected)
-        lines.append(f"VSEL{group}  sel{group}_src 0 {source}")
-        lines.append(f"RSEL{group}  sel{group}_src sel{group} 2k")
+        lines.append(f"VSEL{group}  s{group}_src 0 {pwl_scaled(selected, False)}")
+        lines.append(f"VSELB{group} s{group}b_src 0 {pwl_scaled(selected, True)}")
+        lines.append(f"RSEL{group}  s{group}_src s{group} 200")
+        lines.append(f"RSELB{group} s{group}b_src s{group}b 200")
     lines.append(TAIL)
 
     lines.append("*" + "-" * 79)
@@ -126,18 +135,19 @@ def main():
                      f"'(slope{index}/slope0/{gain} - 1)*100'")
     lines.append(".meas tran offset_mv param='r8z/slope8*1e3'")
     stop = cycle_start_us(len(cycles)) + 0.1
-    lines += ["", ".control", "set num_threads=1", "option noopiter", f"tran 2n {stop}u", "quit", ".endc", ".end", ""]
+    lines += ["", ".control", "set num_threads=1", f"tran 2n {stop}u", "quit", ".endc", ".end", ""]
     Path(__file__).with_name("gain.sp").write_text("\n".join(lines))
 
 
-def pwl_scaled(values):
-    points = ["0", "{vddd}" if values[0] else "0"]
+def pwl_scaled(values, inverted):
+    def level(value):
+        return "{vdd}" if value != inverted else "0"
+    points = ["0", level(values[0])]
     for cycle in range(1, len(values)):
         if values[cycle] != values[cycle - 1]:
             at = change_ns(cycle)
-            before = "{vddd}" if values[cycle - 1] else "0"
-            after = "{vddd}" if values[cycle] else "0"
-            points += [f"{at}n", before, f"{at + EDGE_NS}n", after]
+            points += [f"{at}n", level(values[cycle - 1]),
+                       f"{at + EDGE_NS}n", level(values[cycle])]
     return "pwl(" + " ".join(points) + ")"
 
 

@@ -32,23 +32,25 @@ VP1EB  p1eb_s 0 pulse(0 {vdd} 500n {tr} {tr} 519n 1u)
 VP1D   p1d_s  0 pulse({vdd} 0 505n {tr} {tr} 519n 1u)
 VP2E   p2e_s  0 pulse(0 {vdd} 520n {tr} {tr} 479n 1u)
 VP2EB  p2eb_s 0 pulse({vdd} 0 520n {tr} {tr} 479n 1u)
+VP1DB  p1db_s 0 pulse(0 {vdd} 505n {tr} {tr} 519n 1u)
 VP2D   p2d_s  0 pulse(0 {vdd} 525n {tr} {tr} 479n 1u)
+VP2DB  p2db_s 0 pulse({vdd} 0 525n {tr} {tr} 479n 1u)
 RP1E   p1e_s  p1e  200
 RP1EB  p1eb_s p1eb 200
 RP1D   p1d_s  p1d  200
 RP2E   p2e_s  p2e  200
 RP2EB  p2eb_s p2eb 200
 RP2D   p2d_s  p2d  200
+RP1DB  p1db_s p1db 200
+RP2DB  p2db_s p2db 200
 
 * reset in cycle 0, reference in cycle 2
 VRS    rs_s  0 pwl(0 {vdd} 500n {vdd} 501n 0)
 VRSB   rsb_s 0 pwl(0 0 500n 0 501n {vdd})
-VRP    rp_s  0 pwl(0 0 2525n 0 2526n {vdd} 3000n {vdd} 3001n 0)
 VRPB   rpb_s 0 pwl(0 {vdd} 2525n {vdd} 2526n 0 3000n 0 3001n {vdd})
 BRRN   rrn_s 0 v='v(p1d_s) + (time > 2500n && time < 3010n ? 0 : v(p2d_s))'
 RRS    rs_s  rs  200
 RRSB   rsb_s rsb 200
-RRP    rp_s  rp  200
 RRPB   rpb_s rpb 200
 RRRN   rrn_s rrn 200
 
@@ -57,10 +59,9 @@ VHI    hi 0 {vdd}
 VLO    lo 0 0
 
 XDUT   vin vrefp vrefn vcm vout atb
-+ p1e p1eb p2e p2eb rs rsb
-+ p1d lo p1d lo p1d lo p1d lo p1d lo p1d lo
-+ p2d lo p2d lo p2d lo p2d lo p2d lo p2d lo
-+ rp rpb rrn lo hi lo lo hi lo hi hi lo lo hi
++ p1e p1eb p2e p2eb p1d p1db p2d p2db rs rsb
++ hi lo hi lo hi lo hi lo hi lo hi lo
++ rpb rrn lo lo hi hi lo hi
 + nbias ncasc pbias pcasc vdda 0 gr_integrator
 
 * next stage: comparator input and test bus
@@ -93,6 +94,8 @@ CCMPL  outl 0 60f
 
 .control
 set num_threads=1
+* Direct Newton fails on the operating point at the slow corner; gmin stepping solves it.
+option noopiter
 tran 0.5n 3100n
 * step up, cycle 1
 meas tran v_start1 find v(vout) at=1515n
@@ -125,5 +128,6 @@ meas ac unity_hz when loop_db=0
 meas ac phase_at_unity find loop_deg when loop_db=0
 let pm_deg = 180 + phase_at_unity
 print pm_deg unity_hz loop_dc_db
+quit
 .endc
 .end

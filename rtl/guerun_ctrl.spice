@@ -16,14 +16,16 @@
 *-------------------------------------------------------------------------------
 * Both input thresholds sit at half the supply. An adc_bridge gives an unknown
 * level between them, and Icarus takes 0 to x and x to 1 as two clock edges.
+* Every bridge and the co-simulation take 1 ns. With 10 ps a rejected analog time
+* step could fall behind Icarus's time, and the shim then stopped on a time reversal.
 .model ctrl_in   adc_bridge in_low={0.5*vddd} in_high={0.5*vddd}
-+                rise_delay=10p fall_delay=10p
++                rise_delay=1n fall_delay=1n
 .model ctrl_out  dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd}
 +                t_rise=0.2n t_fall=0.2n
-.model ctrl_hold d_dff clk_delay=10p set_delay=10p reset_delay=10p ic=0
-+                rise_delay=10p fall_delay=10p
-.model ctrl_and  d_and rise_delay=10p fall_delay=10p
-.model ctrl_sim  d_cosim simulation="ivlng" sim_args=[{image}] delay=10p
+.model ctrl_hold d_dff clk_delay=1n set_delay=1n reset_delay=1n ic=0
++                rise_delay=1n fall_delay=1n
+.model ctrl_and  d_and rise_delay=1n fall_delay=1n
+.model ctrl_sim  d_cosim simulation="ivlng" sim_args=[{image}] delay=1n
 
 * d_cosim takes the module's ports in declaration order, each vector from its
 * most significant bit down.

@@ -2,44 +2,66 @@
 
 ## 1 Design
 
-gr_clockgen turns the VDDD-level clock and controls of guerun_ctrl into the VDDA-level switch phases of the integrator, and returns the comparator decision to VDDD. The circuit is in `analog/gr_clockgen.spice` and contains 516 sg13_hv transistors and 4 MOS capacitors, each device with the reason for its size.
+gr_clockgen turns the VDDD-level clock and controls of guerun_ctrl into the VDDA-level switch phases of the integrator, and returns the comparator decision to VDDD. The circuit is in `analog/gr_clockgen.spice` and contains 189 sg13_hv transistors and 4 MOS capacitors, each device with the reason for its size.
 
-Every VDDD input, static or not, passes a cross-coupled level shifter. The input NMOS (w = 2 µm) sees only VDDD on its gate, so the cross-coupled PMOS are long and weak (w = 0.3 µm, l = 2 µm). At ss, −40 °C, VDDD = 1.08 V and VDDA = 3.6 V each NMOS sinks 84 µA against 21 µA of PMOS current, and no current flows once the pair has flipped.
+Every VDDD input passes a four-transistor shifter. One input NMOS (w = 2 µm) pulls one node low while the input is high. The second NMOS has its gate on VDDD and its source on the input, so it pulls the other node low while the input is low and no VDDD inverter is needed. The cross-coupled PMOS are long and weak (w = 0.3 µm, l = 2 µm), so that a 1.08 V gate still flips the pair at 3.6 V at the slow corner, and no current flows once the pair has flipped. The static selects s0 to s5 and their complements are the two shifter nodes themselves. The test bus switch (atbs = atb_en and not run) is a shifter of the same kind with the run gating in its pull-down branches.
 
-The phases come from a non-overlap loop on VDDA. Phase 1 is requested while clk is high and phase 2 while clk is low and run is high. Each request waits for the late phase of the other side to fall, and then passes a delay cell that delays only its rising edge. p1e and p2e therefore fall at gate speed and rise 14 to 26 ns after the late phase of the other side has fallen. A second cell, delaying both edges, derives p1d from p1e and p2d from p2e. The strobe is the phase 1 request itself, taken after a long stage that holds it about 2 ns behind the opening of the phase 2 late switches, so it leads p1e by the rising delay.
+The phases come from a non-overlap loop on VDDA. Phase 1 is requested while clk is high and p2d is low, and this request is the strobe. Phase 2 is requested while clk is low, run is high and p1db is high. Each request reaches its early phase through a rising delay, in which a long NMOS (w = 0.3 µm, l = 10 µm) discharges a MOS capacitor of about 75 fF, so p1e and p2e fall at gate speed and rise 15 to 24 ns after the late phase of the other side has fallen. For phase 2 the long NMOS is the bottom device of the request NAND. A second cell delays both edges by about 6 to 10 ns and drives the late pair, whose first output switches one predriver ahead of its complement. Each loop waits for the later output of the other late pair (p2d for the strobe, p1db for phase 2), so the strobe rises after both p2d and p2db have fallen.
 
-ref_en, os_en and cr_en are registered on the clk rise and would reach the phase 2 gates before p2d falls. They are therefore held in latches that are open only while strobe is high. dec is used without a latch, because the comparator holds it from one strobe to the next. The late outputs are formed by one NAND, NOR or AOI gate each from p1d, p2d and the held controls, with the trim swaps (os_neg, cr_neg) folded into the gate inputs. Every output pair has its own driver, with the complement one small stage later.
+ref_en, os_en and cr_en are registered on the clk rise and would reach the phase 2 gates before p2d falls. They are therefore caught in three clocked shifters, written only while the phase 1 early signal is high. These hold act_r = dec and ref_en, act_g = act_r and cr_en, and os_en through phase 2. dec itself needs no latch, because the comparator holds it from one strobe to the next. Each held pair carries two small NMOS keepers, because a floating low node is lifted by about 1 V through the output gates by the late edges and the gates then draw crowbar current. The trim signs are applied by transmission gates on the static os_neg and cr_neg, which select the held value or its complement.
+
+Each late output is a single gate on p1d, p2d or their complements, as listed in the following table.
+
+| output | gate | inputs |
+|---|---|---|
+| rpb | NAND2 | p2d, act_r |
+| rrn | OAI21 | (p2db or act_r) and p1db |
+| ctpb | AOI22 | p1d and not os_neg, p2d and (os_en xnor os_neg) |
+| ctn | OAI22 | (p1db or not os_neg) and (p2db or (os_en xnor os_neg)) |
+| cgpb | AOI22 | p1d and cr_neg, p2d and (act_g xor cr_neg) |
+| cgn | OAI22 | (p1db or cr_neg) and (p2db or (act_g xor cr_neg)) |
+
+The reset switch is rs = p1e and rst, formed by a NOR of p1eb and the shifted rst complement, with rsb one inverter later. decd is an inverter on VDDD whose gate takes the VDDA-level complement of dec.
 
 ## 2 Ports
 
-The ports are grouped in the following table, in the order of the subcircuit.
+The ports are grouped in the following table, in the order of the subcircuit. An output is high while the NMOS that it drives conducts, and a name ending in b is the complement for the PMOS gate.
 
 | ports | direction | level | function |
 |---|---|---|---|
 | clk, run, rst | in | VDDD | phase clock, phase 2 enable, reset of C_O |
-| ref_en, os_en, cr_en | in | VDDD | cycle controls, held while strobe is low |
-| os_neg, cr_neg, sel0 to sel5, atb_en | in | VDDD | static trims, group selects and test bus enable |
+| ref_en, os_en, cr_en | in | VDDD | cycle controls, held through phase 2 |
+| os_neg, cr_neg, sel0 to sel5, atb_en | in | VDDD | static trim signs, group selects and test bus enable |
 | dec | in | VDDA | comparator decision |
-| decd | out | VDDD | dec level-down, for a 10 fF bridge input |
-| strobe | out | VDDA | comparator strobe, 0.2 pF |
-| p1e, p1eb, p2e, p2eb | out | VDDA | top-plate switches, 0.5 pF each |
-| rs, in0 to in5, rn0 to rn5, rp, rrn, ctp, ctn, cgp, cgn, atbs and complements | out | VDDA | bottom-plate, reset and test switches, 0.2 pF each |
+| decd | out | VDDD | dec shifted down, 10 fF |
+| strobe | out | VDDA | comparator strobe, 20 fF |
+| p1e, p1eb, p2e, p2eb | out | VDDA | top-plate switches, 0.15 pF each |
+| p1d, p1db, p2d, p2db | out | VDDA | late phases of every group, 0.6 pF each |
+| rs, rsb | out | VDDA | C_O reset during phase 1, 30 fF each |
+| s0, s0b to s5, s5b | out | VDDA | static group selects, 60 fF each |
+| rpb, rrn | out | VDDA | C_R to VREFP and to VREFN, 40 fF each |
+| ctpb, ctn | out | VDDA | C_T to VREFP and to VREFN, 15 fF each |
+| cgpb, cgn | out | VDDA | C_G to VREFP and to VREFN, 15 fF each |
+| atbs, atbsb | out | VDDA | test bus switch, 40 fF each |
 | vdda, vddd, vss | supply | | 3.0 to 3.6 V, 1.08 to 1.32 V, ground |
 
 ## 3 Results
 
-The testbench `benches/clockgen.sp` drives every VDDD input through 2 kΩ with 0.2 ns edges and loads each output with its gate capacitance. Cycle 0 runs with run low, cycle 1 resets with dec low, and cycle 2 has dec high with both trims active. Groups 0 to 4 are selected. The gaps are taken at VDDA/2 between the switching of both gates of each transmission gate, over the late outputs in0, rrn, ctp and cgp at the clk fall and rn0, rp, ctn and cgn at the clk rise. The supply current is the average from VDDA and VDDD over cycles 1 and 2. The results on the schematic, with estimated wire loads, are listed in the following table.
+The testbench `benches/clockgen.sp` drives every VDDD input through 2 kΩ with 0.2 ns edges and loads each output with the capacitance listed in section 2. Cycle 0 runs with run low, cycle 1 resets with dec low, and cycle 2 has dec high with both trims active (os_neg low, cr_neg high). Groups 0 to 4 are selected. Each gap is taken at VDDA/2. The non-overlap runs from the last late output of one phase (p1d, p1db, rrn, ctpb and cgpb at the clk fall, p2d, p2db, rpb, ctn and cgn at the clk rise) to the first early output of the next. os_en and cr_en fall 5 ns after the measured clk rise, so a late output moved by them would show as an early crossing. The supply current is the average from VDDA and VDDD over cycles 1 and 2. The results on the schematic, with estimated wire loads, are listed in the following table.
 
 | run | VDDA (V) | VDDD (V) | temperature (°C) | non-overlap min (ns) | non-overlap max (ns) | early-to-late (ns) | strobe to p1e (ns) | clk to p1e (ns) | supply (µA) |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 3.3 | 1.2 | 27 | 17.6 | 20.6 | 6.4 | 18.0 | 31.4 | 33.0 |
-| slow | 3.0 | 1.08 | −40 | 16.4 | 19.3 | 5.6 | 16.8 | 29.8 | 29.1 |
-| fast | 3.6 | 1.32 | 85 | 18.3 | 21.3 | 6.8 | 18.6 | 32.2 | 37.3 |
-| slow, crossing | 3.6 | 1.08 | −40 | 13.6 | 16.0 | 4.8 | 13.9 | 25.1 | 35.7 |
-| fast, crossing | 3.0 | 1.32 | 85 | 21.9 | 25.5 | 8.0 | 22.3 | 38.4 | 30.4 |
+| typical | 3.3 | 1.2 | 27 | 19.4 | 19.5 | 8.3 | 19.2 | 32.0 | 14.2 |
+| typical, high | 3.6 | 1.2 | 27 | 17.8 | 17.9 | 7.7 | 17.6 | 29.5 | 15.9 |
+| slow | 3.0 | 1.08 | −40 | 18.4 | 18.6 | 7.6 | 18.2 | 30.6 | 12.0 |
+| fast | 3.6 | 1.32 | 85 | 19.9 | 19.9 | 8.6 | 19.6 | 32.9 | 16.9 |
+| slow, crossing | 3.6 | 1.08 | −40 | 15.2 | 15.3 | 6.5 | 15.0 | 25.7 | 15.2 |
+| fast, crossing | 3.0 | 1.32 | 85 | 24.0 | 24.0 | 10.2 | 23.6 | 39.3 | 13.3 |
 
-The block budget is a non-overlap of 10 to 40 ns at every corner, an early-to-late gap of at least 3 ns, a strobe at least 10 ns ahead of p1e and 40 µA at the typical corner. In all five runs the 32 sampled output levels match the logic functions (logic_errors = 0), p2e and rn0 stay below 10 µV through the cycle with run low while the strobe still toggles, and the strobe rises 2.1 to 3.2 ns after the last phase 2 late switch has opened. The VDDA current between edges is below 10 nA.
+The block budget is a non-overlap of 10 to 40 ns at every corner, an early-to-late gap of at least 3 ns, a strobe at least 10 ns ahead of p1e and 40 µA at the typical corner. In all six runs the 48 sampled output levels match the logic functions (logic_errors = 0), p2e and p2d stay below 12 mV through the cycle with run low while the strobe still toggles, and the strobe rises 0.7 to 0.9 ns after p2d and p2db have fallen and 0.27 to 0.36 ns after the last phase 2 late output. The VDDA current between edges is below 4 nA.
+
+The operating point converges by gmin stepping from a start with clk low and from a start with clk high (run high or low, rst high). The direct Newton iteration fails on the cross-coupled shifters, so the testbench keeps `option noopiter`.
 
 ## 4 Limitations
 
-With all six groups selected, in5 and rn5 switch as well. Their four gate loads add about 2.7 µA at the typical corner by C·V·f, which was estimated and not simulated. Mismatch has not been run on this block.
+The held controls are written only while the phase 1 early signal is high, so they follow their inputs only in cycles that have a phase 1. Mismatch has not been run on this block.
