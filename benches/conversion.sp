@@ -46,10 +46,13 @@ RATB   atb 0 10meg
 *-------------------------------------------------------------------------------
 * rst_n starts high and pulses low, because a level held from time zero gives the
 * co-simulation no edge.
-VCLK   clk_src   0 pulse(0 {vddd} 1u 0.2n 0.2n 499.8n 1u)
+* The clock has 1 ns edges and 50 fF of pin load. With 0.2 ns edges the fast corner
+* stopped on "timestep too small" at node clk after 73 us.
+VCLK   clk_src   0 pulse(0 {vddd} 1u 1n 1n 499n 1u)
 VRSTN  rstn_src  0 pwl(0 {vddd} 100n {vddd} 100.2n 0 300n 0 300.2n {vddd})
 VSTART start_src 0 pwl(0 0 1.6u 0 1.6002u {vddd} 2.6u {vddd} 2.6002u 0)
 RCLK   clk_src   clk   2k
+CCLK   clk       0     50f
 RRSTN  rstn_src  rst_n 2k
 RSTART start_src start 2k
 VATB   atben_src 0 {vddd}

@@ -46,12 +46,15 @@ solver option changed. Trapezoidal integration was tried and stopped on "timeste
 2 us and at 21 us, so Gear integration stays. The conversion is still about five times its
 5-minute budget, and the remedy left is fewer edge events and fewer devices.
 
-## 7 Time reversal in the co-simulation
+## 7 Time reversal and a stop at the fast corner
 
-At the fast corner the conversion stopped at 73 us with "timestep too small", after ngspice
-reported a time reversal in the Icarus shim at the first clock edge. The bridges and the
-co-simulation had 10 ps delays, so a rejected analog time step could fall behind the time that
-Icarus had already reached. All of them now take 1 ns.
+At the fast corner the conversion stopped at 73 us with "timestep too small" at node clk, after
+ngspice had reported a time reversal in the Icarus shim at the first clock edge. The bridges and
+the co-simulation had 10 ps delays, so a rejected analog time step could fall behind the time
+that Icarus had already reached. All of them now take 1 ns, which removed the time reversal but
+not the stop. A rerun to 80 us passed once the bench clock had 1 ns edges and 50 fF of pin load
+in place of 0.2 ns edges, and 50 fF alone did not help, so the conversion bench now drives clk
+that way.
 
 ## 8 Comparator remembered its last decision
 
