@@ -100,7 +100,64 @@ readings together for offset and gain error, sets both pins and checks the wides
 2.5 LSB and 252.5 LSB. A conversion whose residue leaves the loop's bounds by more than one trim
 step, or whose code saturates, raises `OverloadError` and sets no pin.
 
-RESULTS_SECTION
+## 5 Results
+
+Every figure below is from the schematic, with estimated wire loads, simulated in ngspice with
+the kit's models and the logic co-simulated in Icarus where it acts. No figure comes from the
+error model or from an extracted layout yet. Each row names its bench and the run that made it.
+The runs named "CI" are the benches of one whole `signoff run signoff/guerun.toml` on a clean
+clone, and the others are `signoff sim signoff/guerun.toml BENCH --corner CORNER`. The
+specification's rows are listed in the following table.
+
+| row | limit | typical | slow | fast | bench, run |
+|---|---|---|---|---|---|
+| conversion_typical, conversion_corners (LSB) | ±2 | +0.53 | +0.16 | +0.92 | conversion; typical and fast each alone, slow in CI with 0.2 ns clock edges |
+| supply_current (mA) | ≤ 0.4 | 0.214 | 0.206 | 0.226 | conversion, same runs |
+| code_error_trimmed (LSB) | ±1 | -0.03, -0.12 | -0.03, +0.11 | not yet run with 1 ns clock edges | trimmed, CI with 0.2 ns clock edges |
+| gain_range1 to gain_range8, 3 sigma of 30 (%) | ±0.2 | 0.109 to 0.193 | | | gain, typical run (samples run at typical only) |
+| offset_before_trim, 3 sigma of 30 (mV, stretch) | ±10 | 8.6 | | | gain, typical run |
+| integrator_settling (ns) | ≤ 400 at slow | 200.1 | 205.6 | 193.7 | settling, each corner |
+| integrator_phase_margin (deg) | ≥ 60 | 97.0 | 99.7 | 94.7 | settling, each corner |
+| comparator_decision (ns) | ≤ 50 | 0.91 | 0.98 | 0.89 | comparator, each corner |
+| code_error_model, inl_widest, model_agreement | | | | | not built |
+| logic_bench, logic_reset, flow rows | | | | | not built |
+
+The slow conversion and the trimmed runs predate the bench clock's 1 ns edges (see
+`doc/failures.md`), and with 0.2 ns edges the fast conversion stopped at 73 us. The conversion at
+mid-scale on the widest range (1.28 V) gave code 129 at typical and fast and 128 at slow, with the integrator between 1.15 V and 2.12 V at typical and between 0.90 V and 1.85 V at
+slow, and a VCM excursion of 70 mV over the conversion. The first trim conversion at typical
+(range 8 at 20 LSB) read +0.16 LSB, and the second (range 0 at 224 LSB, with VREFP 2 % high)
+read -3.92 LSB, from which the procedure found +0.56 LSB of offset and -2.00 % of gain error
+and set trim_os to 265 (-9/16 LSB) and trim_cr to 84 (C_R smaller by 20/1024). The checks at
+2.5 LSB and 252.5 LSB then read -0.03 LSB and -0.12 LSB.
+
+The project's own row, clockgen_cross_nonoverlap, holds the phase non-overlap at slow with
+VDDA at 3.6 V against VDDD at 1.08 V. It gave 15.2 ns against 10 to 40 ns, and the opposite
+crossing (fast, VDDA 3.0 V, VDDD 1.32 V) gave 24.0 ns (clockgen, each run). The comparator at
+the same two crossings decided in 0.82 ns and 1.06 ns. Per-block figures are in `doc/`.
+
+### 5.1 Run times
+
+The run times are listed in the following table, on this machine with one thread an ngspice run.
+
+| run | time | budget |
+|---|---|---|
+| one transistor-level conversion at typical, alone | about 25 min | 5 min |
+| the same within CI, 11 runs on 8 cores | 37 min | |
+| gain, one sample | 25 s | 90 s |
+| settling, one corner | about 40 s | 90 s |
+| comparator, one corner | 23 s | 90 s |
+| trimmed, two stages of two conversions | about 75 min in CI | 60 min |
+| CI, whole | 66 min | 60 min |
+
+One conversion is five times its budget, and the trimmed bench is over its own. The cause and
+what was cut are in `doc/failures.md`. Fewer edge events and fewer devices in the phase
+generator are the next remedy.
+
+### 5.2 Open items
+
+Everything that is not yet met or built is listed, with its reason, in `signoff/pending`, which
+CI prints before it runs. No limit of the specification has been changed.
 
 ## 6 Use
 
