@@ -3,8 +3,9 @@
 #-------------------------------------------------------------------------------
 PYTHON ?= python3
 CONFIG := signoff/guerun.toml
+CORE   := signoff/guerun_core.toml
 
-.PHONY: all setup rtl netlists test conversion trimmed signoff check clean
+.PHONY: all setup rtl gds extracted netlists test conversion trimmed signoff check clean gain-sweep crossings
 
 all: rtl
 
@@ -17,6 +18,19 @@ build/rtl/guerun_ctrl: rtl/guerun_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+gds: build/gds/gr_integrator.gds
+
+build/gds/gr_integrator.gds: layout/gr_integrator.py
+	mkdir -p build/gds
+	$(PYTHON) layout/gr_integrator.py $@
+
+# Magic's netlist of the core, then one device for each set of parallel fingers
+extracted: build/extracted/gr_integrator.merged.spice
+
+build/extracted/gr_integrator.merged.spice: build/gds/gr_integrator.gds layout/merge_fingers.py analog/gr_integrator.spice
+	signoff extract $(CORE) gr_integrator
+	$(PYTHON) layout/merge_fingers.py
+
 # regenerated netlists must equal the committed ones
 netlists:
 	$(PYTHON) analog/gr_integrator_array.py
@@ -26,16 +40,30 @@ netlists:
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-conversion: rtl
+conversion: rtl extracted
 	signoff sim $(CONFIG) conversion --corner typical
 
-trimmed: rtl
+trimmed: rtl extracted
 	signoff sim $(CONFIG) trimmed --corner typical
 
-signoff: rtl
+# drawn core first, then the converter with that core extracted
+signoff: rtl extracted
+	signoff run $(CORE)
 	signoff run $(CONFIG)
 
 check: netlists test signoff
 
 clean:
 	rm -rf build
+
+# 200 mismatch samples of the gain bench at typical, too long for CI
+SWEEP_SEED ?= 11
+SWEEP_JOBS ?= 2
+
+gain-sweep:
+	signoff sim $(CONFIG) gain --corner typical --samples 200 --seed $(SWEEP_SEED) --out build/gain-sweep -j $(SWEEP_JOBS)
+	$(PYTHON) benches/gain_sweep.py build/gain-sweep
+
+# shortest block benches at the crossed corners, outside CI
+crossings:
+	$(PYTHON) benches/crossings.py

@@ -24,13 +24,24 @@ XMPCN  pcasc nbias vss   vss  sg13_hv_nmos w=10u l=2u      $ one nbias unit
 XMPCD  pcasc pcasc vdda  vdda sg13_hv_pmos w=2.5u l=2u     $ 1/8 unit, leaves 0.4 V across the PMOS sources
 
 *-------------------------------------------------------------------------------
-* Common-mode divider with Vgs replica
+* Common-mode divider
 *-------------------------------------------------------------------------------
-* The replica diode sits in the divider at the follower's current density, so the
-* follower's Vgs cancels and VCM tracks the lower tap.
-XRTOP  vdda vgate vss rhigh w=1u l=47u                     $ about 65 kOhm, sets VCM near VDDA/2
-XMREP  vgate vgate vtap vss  sg13_hv_nmos w=20u l=1u       $ half the follower at equal density
-XRBOT  vtap vss vss   rhigh w=1u l=120u                    $ about 165 kOhm, 10 uA in the divider
+* The OTA's output swing rises by only 0.2 to 0.3 V per volt of VDDA, so the tap
+* takes 0.3 of VDDA and half of a diode level near 0.95 V, not VDDA/2.
+XMLP   vlevel pbias vdda vdda sg13_hv_pmos w=10u l=2u      $ half a pbias unit, 5 uA
+XMLD   vlevel vlevel vss vss  sg13_hv_nmos w=3u l=2u       $ 1.7 uA/um, level nearly flat over corners
+XRTOP  vdda vtap vss   rhigh w=1u l=250u                   $ about 370 kOhm, VDDA weight 0.30
+XRBOT  vtap vss vss    rhigh w=1u l=400u                   $ about 600 kOhm
+XRLEV  vtap vlevel vss rhigh w=1u l=150u                   $ about 220 kOhm, level weight 0.51
+
+*-------------------------------------------------------------------------------
+* Vgs replica
+*-------------------------------------------------------------------------------
+* The replica is fed and drained by mirrored currents, so its density follows the
+* follower's over process and temperature and no net current enters the tap.
+XMRP   vgate pbias vdda vdda sg13_hv_pmos w=2u l=2u        $ 1/10 pbias unit, 1 uA
+XMREP  vgate vgate vtap vss  sg13_hv_nmos w=2u l=1u        $ 0.5 uA/um, equal to the follower
+XMRN   vtap nbias vss   vss  sg13_hv_nmos w=1u l=2u        $ 1/10 nbias unit, drains the replica current
 
 *-------------------------------------------------------------------------------
 * Source follower
@@ -50,4 +61,6 @@ XCV4   vcm vss cap_cmim w=40.8u l=40.8u
 CWV    vcm   vss 50f
 CWN    nbias vss 30f
 CWP    pbias vss 30f
+CWG    vgate vss 10f
+CWT    vtap  vss 10f
 .ends gr_bias

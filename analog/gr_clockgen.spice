@@ -84,51 +84,26 @@ XMPB q  qb   vdda vdda sg13_hv_pmos w=0.3u l=2u     $ 21 uA at 3.6 V, slow and c
 .ends gr_clockgen_shift
 
 *-------------------------------------------------------------------------------
-* Delay cells
-*-------------------------------------------------------------------------------
-* Rising edge of a delayed, falling edge passed at gate speed. A long NMOS
-* discharges the MOS capacitor, and the long output stage limits crowbar current.
-.subckt gr_clockgen_rise a y vdd vss
-XMN1 c a vss vss sg13_hv_nmos w=0.3u l=10u       $ weak pull-down sets the non-overlap
-XMP1 c a vdd vdd sg13_hv_pmos w=1u l=0.45u       $ fast reset of the capacitor
-XMC  vss c vss vss sg13_hv_nmos w=4u l=4u        $ MOS capacitor, about 75 fF
-XMN2 y c vss vss sg13_hv_nmos w=0.5u l=1u        $ long to limit crowbar on the slow ramp
-XMP2 y c vdd vdd sg13_hv_pmos w=1u l=1u          $ long to limit crowbar on the slow ramp
-.ends gr_clockgen_rise
-
-* Both edges delayed, for the early-to-late gap
-.subckt gr_clockgen_late a y vdd vss
-XMN1 c a vss vss sg13_hv_nmos w=0.3u l=5u        $ long pair, both edges slow
-XMP1 c a vdd vdd sg13_hv_pmos w=0.6u l=5u        $ long pair, both edges slow
-XMC  vss c vss vss sg13_hv_nmos w=3u l=3u        $ MOS capacitor, about 40 fF
-XMN2 y c vss vss sg13_hv_nmos w=1u l=1u          $ long to limit crowbar on the slow ramp
-XMP2 y c vdd vdd sg13_hv_pmos w=2u l=1u          $ long to limit crowbar on the slow ramp
-.ends gr_clockgen_late
-
-*-------------------------------------------------------------------------------
 * Phase drivers
 *-------------------------------------------------------------------------------
-* x = a, xb = not a, for the 0.15 pF top-plate switches
-.subckt gr_clockgen_early a x xb vdd vss
-XPRE  a  m  vdd vss gr_clockgen_inv2
-XMN1  xb a  vss vss sg13_hv_nmos w=1.5u l=0.45u  $ about 1 ns into 0.15 pF, slow corner
-XMP1  xb a  vdd vdd sg13_hv_pmos w=3u l=0.45u    $ twice the NMOS for equal edges
-XMN2  x  m  vss vss sg13_hv_nmos w=1.5u l=0.45u  $ about 1 ns into 0.15 pF, slow corner
-XMP2  x  m  vdd vdd sg13_hv_pmos w=3u l=0.45u    $ twice the NMOS for equal edges
+* The request node c falls slowly and rises at gate speed. x follows it one
+* stage later, xb two stages later, and the late pair is driven from x and xb
+* by weak stages, so both late outputs trail the early pair by the weak stage
+* delay and every edge of a phase falls inside three gate delays.
+.subckt gr_clockgen_phase c x xb d db vdd vss
+XMNE  x  c  vss vss sg13_hv_nmos w=1.5u l=0.45u  $ about 1 ns into 0.15 pF, slow corner
+XMPE  x  c  vdd vdd sg13_hv_pmos w=3u l=0.45u    $ twice the NMOS for equal edges
+XMNB  xb x  vss vss sg13_hv_nmos w=1.5u l=0.45u  $ as the first stage
+XMPB  xb x  vdd vdd sg13_hv_pmos w=3u l=0.45u    $ twice the NMOS for equal edges
+XMND  d  xb vss vss sg13_hv_nmos w=0.5u l=0.45u  $ weak, 0.6 pF edge sets the early-to-late gap
+XMPD  d  xb vdd vdd sg13_hv_pmos w=1u l=0.45u    $ twice the NMOS for equal edges
+XMNDB db x  vss vss sg13_hv_nmos w=0.5u l=0.45u  $ weak, as the d stage
+XMPDB db x  vdd vdd sg13_hv_pmos w=1u l=0.45u    $ twice the NMOS for equal edges
 Cwx   x  vss 15f                                 $ estimated wire load
 Cwxb  xb vss 15f                                 $ estimated wire load
-.ends gr_clockgen_early
-
-* x = not a drives first, xb = a one predriver later, for the 0.6 pF late switches
-.subckt gr_clockgen_latedrv a x xb vdd vss
-XPRE  a  m  vdd vss gr_clockgen_inv2
-XMN1  x  a  vss vss sg13_hv_nmos w=4u l=0.45u    $ about 1.5 ns into 0.6 pF, slow corner
-XMP1  x  a  vdd vdd sg13_hv_pmos w=8u l=0.45u    $ twice the NMOS for equal edges
-XMN2  xb m  vss vss sg13_hv_nmos w=4u l=0.45u    $ about 1.5 ns into 0.6 pF, slow corner
-XMP2  xb m  vdd vdd sg13_hv_pmos w=8u l=0.45u    $ twice the NMOS for equal edges
-Cwx   x  vss 30f                                 $ estimated wire load
-Cwxb  xb vss 30f                                 $ estimated wire load
-.ends gr_clockgen_latedrv
+Cwd   d  vss 30f                                 $ estimated wire load
+Cwdb  db vss 30f                                 $ estimated wire load
+.ends gr_clockgen_phase
 
 *-------------------------------------------------------------------------------
 * Clock generator
@@ -172,29 +147,28 @@ XMRP1  xrq    clkb   vdda   vdda sg13_hv_pmos w=1u l=0.45u    $ narrow, so the s
 XMRP2  strobe p2d    xrq    vdda sg13_hv_pmos w=1u l=0.45u    $ narrow, so the strobe trails the late outputs
 Cwstr  strobe vss    10f                                      $ estimated wire load
 
-* Phase 1 early and late
-XD1    strobe e1     vdda vss gr_clockgen_rise
-XO1    e1     p1e    p1eb   vdda vss gr_clockgen_early
-XL1    p1eb   l1x    vdda vss gr_clockgen_late
-XLD1   l1x    p1d    p1db   vdda vss gr_clockgen_latedrv
+* Phase 1 delay and drivers
+* A long NMOS discharges the MOS capacitor, so p1e rises 17 to 22 ns after the
+* strobe and falls at gate speed when the strobe falls. A cap_cmim plate in its
+* place stopped conversions on "timestep too small" with trtol 25.
+XMD1N  c1     strobe vss    vss  sg13_hv_nmos w=0.3u l=10u    $ weak pull-down sets the non-overlap
+XMD1P  c1     strobe vdda   vdda sg13_hv_pmos w=1u l=0.45u    $ fast reset of the capacitor
+XMC1   vss    c1     vss    vss  sg13_hv_nmos w=4u l=4u       $ MOS capacitor, about 75 fF
+XPH1   c1     p1e    p1eb   p1d    p1db   vdda vss gr_clockgen_phase
 
 * Phase 2 request, gated by run
 * The NAND pull-down is the weak stage of the rising delay. The request waits
-* for p1db, the later of the phase 1 late pair.
+* for p1db, which trails p1e by the weak late stage.
 XMQA   q2     clkb   q2a    vss  sg13_hv_nmos w=1u l=0.45u    $ stack above the weak device
 XMQB   q2a    runa   q2b    vss  sg13_hv_nmos w=1u l=0.45u    $ stack above the weak device
 XMQC   q2b    p1db   vss    vss  sg13_hv_nmos w=0.3u l=10u    $ weak pull-down sets the non-overlap
 XMQPA  q2     clkb   vdda   vdda sg13_hv_pmos w=1u l=0.45u    $ fast reset at the clk rise
 XMQPB  q2     runa   vdda   vdda sg13_hv_pmos w=1u l=0.45u    $ fast reset when run falls
 XMQPC  q2     p1db   vdda   vdda sg13_hv_pmos w=1u l=0.45u    $ fast reset while p1d is high
-XMQCAP vss    q2     vss    vss  sg13_hv_nmos w=4u l=4u       $ MOS capacitor, about 75 fF
-XMQN2  e2     q2     vss    vss  sg13_hv_nmos w=0.5u l=1u     $ long to limit crowbar on the slow ramp
-XMQP2  e2     q2     vdda   vdda sg13_hv_pmos w=1u l=1u       $ long to limit crowbar on the slow ramp
+XMC2   vss    q2     vss    vss  sg13_hv_nmos w=4u l=4u       $ MOS capacitor, about 75 fF
 
-* Phase 2 early and late
-XO2    e2     p2e    p2eb   vdda vss gr_clockgen_early
-XL2    p2e    l2x    vdda vss gr_clockgen_late
-XLD2   l2x    p2db   p2d    vdda vss gr_clockgen_latedrv
+* Phase 2 drivers
+XPH2   q2     p2e    p2eb   p2d    p2db   vdda vss gr_clockgen_phase
 
 * Reset
 XGRS   p1eb   rstb   rs     vdda vss gr_clockgen_nor2
@@ -204,7 +178,7 @@ Cwrsb  rsb    vss    5f                                       $ estimated wire l
 
 * Cycle controls held through phase 2
 * ref_en, os_en and cr_en change on the clk rise, before p2d has fallen. Each
-* is caught in a clocked shifter that is written only while e1 is high, so no
+* is caught in a clocked shifter that is written only while p1e is high, so no
 * late switch moves before p2e and p2d have opened. The NMOS keepers hold the
 * low node against the late edges coupled in through the output gates. A source
 * branch on a VDDD input is blocked in series whenever a parallel branch
@@ -213,10 +187,10 @@ XMAP1  actr   actrb  vdda   vdda sg13_hv_pmos w=0.3u l=2u     $ weak, as in the 
 XMAP2  actrb  actr   vdda   vdda sg13_hv_pmos w=0.3u l=2u     $ weak, as in the shifter
 XMAK1  actr   actrb  vss    vss  sg13_hv_nmos w=0.3u l=0.45u  $ keeper, never fights a write
 XMAK2  actrb  actr   vss    vss  sg13_hv_nmos w=0.3u l=0.45u  $ keeper, never fights a write
-XMAS1  actrb  e1     xas1   vss  sg13_hv_nmos w=1u l=0.45u    $ write enable
+XMAS1  actrb  p1e    xas1   vss  sg13_hv_nmos w=1u l=0.45u    $ write enable
 XMAS2  xas1   dec    xas2   vss  sg13_hv_nmos w=1u l=0.45u    $ VDDA gate, strong enough
 XMAS3  xas2   ref_en vss    vss  sg13_hv_nmos w=2u l=0.45u    $ VDDD gate, as in the shifter
-XMAR1  actr   e1     xar    vss  sg13_hv_nmos w=1u l=0.45u    $ write enable
+XMAR1  actr   p1e    xar    vss  sg13_hv_nmos w=1u l=0.45u    $ write enable
 XMAR2  xar    decb   vss    vss  sg13_hv_nmos w=1u l=0.45u    $ VDDA gate, strong enough
 XMAR3  xar    dec    xar3   vss  sg13_hv_nmos w=1u l=0.45u    $ blocks the source branch
 XMAR4  xar3   vddd   ref_en vss  sg13_hv_nmos w=2u l=0.45u    $ conducts while ref_en is low
@@ -225,10 +199,10 @@ XMGP1  actg   actgb  vdda   vdda sg13_hv_pmos w=0.3u l=2u     $ weak, as in the 
 XMGP2  actgb  actg   vdda   vdda sg13_hv_pmos w=0.3u l=2u     $ weak, as in the shifter
 XMGK1  actg   actgb  vss    vss  sg13_hv_nmos w=0.3u l=0.45u  $ keeper, never fights a write
 XMGK2  actgb  actg   vss    vss  sg13_hv_nmos w=0.3u l=0.45u  $ keeper, never fights a write
-XMGS1  actgb  e1     xgs1   vss  sg13_hv_nmos w=1u l=0.45u    $ write enable
+XMGS1  actgb  p1e    xgs1   vss  sg13_hv_nmos w=1u l=0.45u    $ write enable
 XMGS2  xgs1   actr   xgs2   vss  sg13_hv_nmos w=1u l=0.45u    $ VDDA gate, strong enough
 XMGS3  xgs2   cr_en  vss    vss  sg13_hv_nmos w=2u l=0.45u    $ VDDD gate, as in the shifter
-XMGR1  actg   e1     xgr    vss  sg13_hv_nmos w=1u l=0.45u    $ write enable
+XMGR1  actg   p1e    xgr    vss  sg13_hv_nmos w=1u l=0.45u    $ write enable
 XMGR2  xgr    actrb  vss    vss  sg13_hv_nmos w=1u l=0.45u    $ VDDA gate, strong enough
 XMGR3  xgr    actr   xgr3   vss  sg13_hv_nmos w=1u l=0.45u    $ blocks the source branch
 XMGR4  xgr3   vddd   cr_en  vss  sg13_hv_nmos w=2u l=0.45u    $ conducts while cr_en is low
@@ -237,9 +211,9 @@ XMOP1  osen   osenb  vdda   vdda sg13_hv_pmos w=0.3u l=2u     $ weak, as in the 
 XMOP2  osenb  osen   vdda   vdda sg13_hv_pmos w=0.3u l=2u     $ weak, as in the shifter
 XMOK1  osen   osenb  vss    vss  sg13_hv_nmos w=0.3u l=0.45u  $ keeper, never fights a write
 XMOK2  osenb  osen   vss    vss  sg13_hv_nmos w=0.3u l=0.45u  $ keeper, never fights a write
-XMOS1  osenb  e1     xos1   vss  sg13_hv_nmos w=1u l=0.45u    $ write enable
+XMOS1  osenb  p1e    xos1   vss  sg13_hv_nmos w=1u l=0.45u    $ write enable
 XMOS2  xos1   os_en  vss    vss  sg13_hv_nmos w=2u l=0.45u    $ VDDD gate, as in the shifter
-XMOR1  osen   e1     xos0   vss  sg13_hv_nmos w=1u l=0.45u    $ write enable
+XMOR1  osen   p1e    xos0   vss  sg13_hv_nmos w=1u l=0.45u    $ write enable
 XMOR2  xos0   vddd   os_en  vss  sg13_hv_nmos w=2u l=0.45u    $ conducts while os_en is low
 
 * Trim sign selects

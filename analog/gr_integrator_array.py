@@ -26,7 +26,6 @@ def group_lines(group, units):
                  f"gr_integrator_tg wn={2 * width}u wp={4 * width}u")
     lines.append(f"XSN{group} {bottom} p2d vrefn vss "
                  f"sg13_hv_nmos w={width}u l=0.45u")
-    lines.append(f"CWB{group} {bottom} vss {10 * units}f")
     return lines
 
 

@@ -143,8 +143,22 @@ CC7 code7 0 10f
 .meas tran vcm_step_mv param='(vcm_max - vcm_min)*1e3'
 .meas tran done_at  when v(done)='vddd/2' rise=1
 
-* ngspice tightens trtol to 1 once XSPICE devices are present. Restoring 7 cuts
-* the timepoints by 40 %, with 0.06 mV of difference after three cycles.
+* VCM at the ends of phase 1 and phase 2 of cycles 2 and 250
+.meas tran vcm_p1_early find v(xdut.vcm) at={t_start + 2.5u}
+.meas tran vcm_p2_early find v(xdut.vcm) at={t_start + 3u}
+.meas tran vcm_p1_late  find v(xdut.vcm) at={t_start + 250.5u}
+.meas tran vcm_p2_late  find v(xdut.vcm) at={t_start + 251u}
+.meas tran vcm_shift_early_mv param='(vcm_p2_early - vcm_p1_early)*1e3'
+.meas tran vcm_shift_late_mv  param='(vcm_p2_late - vcm_p1_late)*1e3'
+
+* ngspice tightens trtol to 1 once XSPICE devices are present, and trtol 7 is
+* restored here. trtol 12 cut the Newton iterations by 13 % and moved the
+* integrator by 0.1 mV after 20 cycles, but it stopped one of thirteen runs on
+* "timestep too small" in the supply ramp, and trtol 25 stopped whole
+* conversions at a driver fed by a delay ramp. reltol 5e-4 stopped within eight
+* cycles. The step cap stays at tstep, because ngspice sets its least step to
+* 1e-11 of the cap, and a cap of 50 ns stopped every one of five conversions
+* near a clock edge.
 .options xtrtol=7
 
 .control

@@ -10,6 +10,9 @@ VDDA   vdda 0 {vdd}
 IBIAS  0 ibias 10u
 RBIAS  ibias 0 10meg
 CBIAS  ibias 0 1p
+* The loop-gain copy takes its amplifier and switch from the integrator netlist.
+.include $ROOT/analog/gr_integrator.spice
+
 XBIAS  ibias vcm nbias ncasc pbias pcasc vdda 0 gr_bias
 
 VREFP  refp_src 0 2.56
@@ -67,6 +70,7 @@ XDUT   vin vrefp vrefn vcm vout atb
 * next stage: comparator input and test bus
 CCMP   vout 0 60f
 CATB   atb 0 2p
+RATB   atb 0 10meg                                        $ probe input, the open test bus's only DC path
 
 *-------------------------------------------------------------------------------
 * Loop gain in phase 2, broken at the OTA input
@@ -78,7 +82,10 @@ XOTAL  inml vcm outl nbias ncasc pbias pcasc vdda 0 gr_integrator_ota
 LBRK   vgl inml 1e6
 CBRK   inml stim 1
 VSTIM  stim 0 dc 0 ac 1
-RDC    outl vgl 1g
+* RDC is 100 MOhm, because with 1 GOhm the operating point at ss, -40 C and 3.6 V
+* fell back to a transient and left this copy railed. Its corner with C_O sits
+* near 760 Hz, far below the crossover.
+RDC    outl vgl 100meg
 XCOL0  vgl outl cap_cmim w=15.22u l=15.22u
 XCOL1  vgl outl cap_cmim w=15.22u l=15.22u
 XCOL2  vgl outl cap_cmim w=15.22u l=15.22u
@@ -94,8 +101,6 @@ CCMPL  outl 0 60f
 
 .control
 set num_threads=1
-* Direct Newton fails on the operating point at the slow corner; gmin stepping solves it.
-option noopiter
 tran 0.5n 3100n
 * step up, cycle 1
 meas tran v_start1 find v(vout) at=1515n

@@ -5,9 +5,9 @@ guerun design review of the architecture
 1 Findings
 ==========
 
-The architecture was reviewed against the specification by reviewers with no part in the
-plan, who worked concrete cases by hand and in short scripts. The table below lists each fault
-they could show, the change made to the plan and the run that covers it. A case marked open has
+The architecture was read against the specification, and concrete cases were worked by hand
+and in short scripts. The table below lists each fault found, the change made to the plan and
+the run that covers it. A case marked open has
 no run yet and stands in signoff/pending.
 
 .. list-table::
@@ -86,7 +86,7 @@ A second reading of the plan gave four more cases, listed in the table below.
      - high
      - The trimmed bench runs with a fixed seed whose untrimmed offset exceeds 4 LSB and with
        VREFP shifted by 2 %.
-     - trimmed bench (open)
+     - trimmed bench at three corners
    * - 9
      - No corner runs a low logic supply with a high analog supply, where a level shifter
        can stick.
@@ -100,3 +100,76 @@ A second reading of the plan gave four more cases, listed in the table below.
      - medium
      - Both readings are solved together for offset and gain.
      - unit test of the trim with 6 % gain error and zero offset
+
+3 Review of the first cut
+=========================
+
+The first cut was read again with a whole sign-off run and a resource profile of a 20-cycle
+conversion. It gave eight more cases, listed in the table below. The figures that close them
+are in the README's results and run-time tables, each with the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - One conversion took about 25 min alone against 5 min, with 88,877 Newton iterations in
+       20 cycles, and device loading took most of the time.
+     - high
+     - The phase generator has one driver cell for each phase, which leaves 11 transitions in
+       series after a clock edge and 171 transistors in place of 193. The extracted core's
+       parallel fingers are merged into one device each. Looser tolerances stopped runs, so
+       trtol 7 and reltol 1e-4 stay, and a conversion is still over its budget.
+     - profile before and after in the README's run-time table; CI log
+   * - 12
+     - The benches had not passed a whole sign-off run inside CI's time limit.
+     - high
+     - One whole CI run on a clean clone, with the trimmed bench's two conversions of a stage
+       run side by side.
+     - CI log
+   * - 13
+     - gain_range8 read -0.193 % against 0.2 %, with a mean of -0.051 % on 30 samples that
+       grows with the number of units.
+     - medium
+     - The phase-1 kick into VCM left a residue on T, and the OTA rang in phase 1 with C_O alone
+       as feedback. VCM's buffer was rebuilt, the OTA's PMOS cascodes were shortened and its
+       mirror was lengthened, which removed the systematic term.
+     - make gain-sweep, 200 samples at typical; gain rows in CI
+   * - 14
+     - The trimmed bench drew no mismatch, so a reversed or dead trim_os path stayed within
+       1 LSB.
+     - high
+     - The trimmed bench builds its header from the kit's mismatch sections with a fixed seed
+       whose untrimmed offset exceeds 4 LSB, and stops when the offset found is smaller.
+     - trimmed bench at three corners
+   * - 15
+     - The trimmed bench printed no integrator minimum or maximum.
+     - medium
+     - Both check conversions print vout_min and vout_max.
+     - trimmed bench at slow
+   * - 16
+     - VCM's excursion over a whole conversion mixed the phase-1 kick with drift, and no bench
+       measured VCM's level or kick recovery.
+     - medium
+     - The conversion bench prints the change in VCM from the end of phase 1 to the end of
+       phase 2 in cycles 2 and 250. The bias bench gives VCM, its output resistance, its kick
+       recovery and its start-up at every corner.
+     - conversion bench; bias bench at three corners
+   * - 17
+     - At slow, VCM sat 131 mV below VDDA/2 and the integrator came within 36 mV of the OTA's
+       planned floor.
+     - medium
+     - VCM is set to the middle of the OTA's half-gain swing at every corner, from a divider
+       of VDDA and a diode level and a replica fed by mirrored currents.
+     - OTA swing bench at three corners; trimmed bench at slow (vout_min)
+   * - 18
+     - The settling bench's operating point converged only through the transient fallback.
+     - medium
+     - The test bus atb had no DC path. It now has 10 MOhm, the direct Newton step is no
+       longer skipped, and the loop-gain copy's DC path is 100 MOhm.
+     - settling bench at three corners

@@ -1,0 +1,139 @@
+#!/usr/bin/env python3
+#-------------------------------------------------------------------------------
+# crossings.py   shortest block benches at the crossed corners
+#-------------------------------------------------------------------------------
+"""Run each block's shortest bench where supply and corner are crossed.
+
+The logic supply comes from the corner itself, so only VDDA is set with --at.
+"""
+
+import argparse
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/guerun.toml"
+LIMIT_FILES = ["signoff/guerun.limits.toml", "signoff/guerun.toml"]
+
+#-------------------------------------------------------------------------------
+# Crossings and benches
+#-------------------------------------------------------------------------------
+CROSSINGS = [
+    ("slow_high", "slow", 3.6, "ss, -40 C, VDDA 3.6 V, VDDD 1.08 V"),
+    ("fast_low",  "fast", 3.0, "ff, 85 C, VDDA 3.0 V, VDDD 1.32 V"),
+]
+
+# gr_clockgen stays last, so that its netlist is read as late as possible
+BENCHES = [
+    ("gr_integrator", "settling"),
+    ("gr_comparator", "comparator"),
+    ("gr_bias",       "bias"),
+    ("gr_clockgen",   "clockgen"),
+]
+
+FIGURE_LINE = r"^{bench} {corner} vdd={vdd}: (.*)$"
+PAIR = re.compile(r"(\w+)=([-+0-9.eE]+|nan|inf)")
+
+
+def load_limits():
+    limits = {}
+    for name in LIMIT_FILES:
+        with open(ROOT / name, "rb") as handle:
+            for row in tomllib.load(handle).get("spec", []):
+                if "min" in row or "max" in row:
+                    limits.setdefault(row["figure"], []).append(row)
+    return limits
+
+
+def parse_figures(bench, corner, vdd, text):
+    pattern = re.compile(FIGURE_LINE.format(bench=re.escape(bench), corner=corner,
+                                            vdd=re.escape(f"{vdd:.1f}")), re.MULTILINE)
+    match = pattern.search(text)
+    if match is None:
+        return {}
+    return {name: float(value) for name, value in PAIR.findall(match.group(1))}
+
+
+def judge(value, rows):
+    """Return the limit text and whether the value misses any row."""
+    texts = []
+    missed = False
+    for row in rows:
+        low, high = row.get("min"), row.get("max")
+        if low is not None and high is not None:
+            texts.append(f"{low:g} to {high:g}")
+        elif low is not None:
+            texts.append(f">= {low:g}")
+        else:
+            texts.append(f"<= {high:g}")
+        if value != value or (low is not None and value < low) or (high is not None and value > high):
+            missed = True
+    return "; ".join(texts), missed
+
+
+def run(bench, crossing, corner, vdd, out):
+    folder = Path(out) / f"{crossing}_{bench}"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--at", f"vdd={vdd:.1f}",
+               "--out", str(folder), "-j", "1"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    return " ".join(command), result.returncode, result.stdout + result.stderr
+
+
+#-------------------------------------------------------------------------------
+# Main
+#-------------------------------------------------------------------------------
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=str(ROOT / "build" / "crossings"))
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--bench", action="append", help="run only these benches")
+    options = parser.parse_args()
+
+    limits = load_limits()
+    benches = [item for item in BENCHES if not options.bench or item[1] in options.bench]
+    results = {}
+    versions = {}
+
+    with ThreadPoolExecutor(max_workers=options.jobs) as pool:
+        for cell, bench in benches:
+            netlist = ROOT / "analog" / f"{cell}.spice"
+            versions[cell] = subprocess.run(["git", "hash-object", str(netlist)], cwd=ROOT,
+                                            capture_output=True, text=True).stdout.strip()
+            jobs = {name: pool.submit(run, bench, name, corner, vdd, options.out)
+                    for name, corner, vdd, _ in CROSSINGS}
+            for name, corner, vdd, _ in CROSSINGS:
+                results[(bench, name)] = (corner, vdd) + jobs[name].result()
+
+    failures = 0
+    for name, corner, vdd, words in CROSSINGS:
+        print(f"\n## Crossing {name} ({words})\n")
+        print("| block | netlist | figure | value | limit | status |")
+        print("|---|---|---|---|---|---|")
+        for cell, bench in benches:
+            corner, vdd, command, code, text = results[(bench, name)]
+            figures = parse_figures(bench, corner, vdd, text)
+            if code != 0 or not figures:
+                failures += 1
+                lines = [line for line in text.splitlines() if "SIGNOFF" in line or "not measured" in line]
+                reason = lines[0] if lines else f"exit {code}, no figures"
+                print(f"| {cell} | {versions[cell][:10]} | {bench} run | exit {code} | | failed: {reason} |")
+            for figure, value in figures.items():
+                rows = limits.get(f"{bench}.{figure}", [])
+                limit, missed = judge(value, rows)
+                status = "missed" if missed else ("met" if rows else "")
+                failures += missed
+                print(f"| {cell} | {versions[cell][:10]} | {figure} | {value:.5g} | {limit} | {status} |")
+
+    print("\nCommands:")
+    for (bench, name), (corner, vdd, command, code, _) in results.items():
+        print(f"  {command}   (exit {code})")
+    print(f"\n{failures} figure(s) missed or missing")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

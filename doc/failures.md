@@ -1,7 +1,7 @@
 # guerun design failures
 
 Each entry gives the failure seen in simulation, its cause and the fix. Figures are from the
-schematic.
+schematic unless an entry names the extracted core.
 
 ## 1 Bias reference left open
 
@@ -81,3 +81,98 @@ keepers per pair hold them. The supply fell from 52 uA to 12 to 17 uA.
 In the first phase generator the strobe rose with the phase-2 late outputs, 0.05 ns early. A
 long-channel stage in the p2d feedback to the phase-1 request now delays it by 0.3 to 0.9 ns.
 That margin is thin and is watched in the clockgen bench (strobe_after_late_ns).
+
+## 12 Conversion still slower than its budget
+
+A 20-cycle conversion at typical (22 us with the supply ramp) took 88,877 Newton iterations at
+19,280 accepted and 6,762 rejected time points, and device loading took 83 % of the analysis
+time. The time points gather in the 50 ns after each clock edge, where about 19 transitions of
+the phase generator followed one another, and every one of its 193 transistors is evaluated at
+every iteration. The phase generator was rebuilt with one driver cell for each phase, in which
+the late pair is driven from the early pair by weak stages. That left 11 transitions in series
+after an edge and 169 transistors besides the two delay capacitors. With the extracted core,
+its fingers merged (section 21), the same run takes 66,313 iterations at 14,861 accepted and
+4,741 rejected points, and 71 % of the first cut's time on this machine. Looser tolerances
+stopped runs (sections 13 and 14), so a whole conversion is still over its 8-minute budget, as
+the run-time table of the README gives.
+
+## 13 Looser tolerances stopped on "timestep too small"
+
+A 50 ns step cap stopped every full conversion that used it (five, with reltol 1e-4 or 3e-4)
+near a clock edge, with a step of 6.25e-20 s, at node vrefp or with no cause recorded. ngspice
+sets the least step to 1e-11 of the cap, and with 50 ns that floor lies above the steps that
+the co-simulation's breakpoints force. With the 5 ns cap of tstep, reltol 5e-4 and above
+stopped within the first 8 cycles, and trtol 50 stopped at 0.34 us. reltol stays 1e-4 and the
+cap stays at 5 ns. With trtol 25, conversions also stopped at 10.5 us (slow) and 28.5 us
+(typical), with no cause recorded, while the phase generator's delay capacitors were cap_cmim
+plates. With MOS capacitors in their place, as in the first phase generator, the slow run passed
+the same point, but other runs stopped later (section 14).
+
+## 14 Phase generator stopped a conversion at the phase-2 request
+
+With trtol 25, conversions stopped on "timestep too small" with no cause recorded about 20 ns
+after a clock edge, at slow, typical and fast, between 9.5 us and 182 us. Each time a request
+node had ramped down in steps of 2 to 3 ns, and the stop came as the driver stage on that node
+began to switch. A step of that size spans the whole edge of the stage, its Newton iteration
+fails, and the steps that follow are cut below any that the truncation error allows. A longer
+first stage (l = 1 um) moved the stop, but did not remove it. With trtol 12 whole conversions
+passed at the three corners and the 20-cycle result differed from trtol 7's by 0.1 mV, but one
+short run with a mismatch draw stopped in the supply ramp at 44 ns, which trtol 7 passed. trtol
+7 is therefore kept.
+
+## 15 VCM off the centre of the OTA's swing
+
+The first divider, with its replica inside the chain, set VCM to about 0.72·(VDDA − Vgs), so
+VCM fell with cold, slow process and rose too fast with VDDA (1.369 V at slow, 1.874 V at fast).
+The tap now takes a weight of 0.30 from VDDA and 0.51 from a diode level, and the replica is fed
+and drained by mirrored currents, so VCM sits within 12 mV of the OTA's half-gain centre at the
+three corners.
+
+## 16 Settling bench found its operating point only by the transient fallback
+
+The test bus atb had only a capacitor to ground, and `option noopiter` skipped the direct
+Newton step, so gmin stepping failed and ngspice fell back to a transient. At slow with VDDA at
+3.6 V the loop-gain copy's 1 GOhm DC path still failed and left that copy railed. atb now has
+10 MOhm, noopiter is gone, and the DC path is 100 MOhm, whose corner near 760 Hz lies far below
+the 7 MHz crossover.
+
+## 17 False hysteresis in the bias sweep
+
+A DC sweep of the bias cell's ramped supply showed hysteresis at slow, because the operating
+point had taken the ramp's final value. The sweep now runs on a separate copy with a DC supply.
+
+## 18 Gain error that grew with the number of units
+
+On the nominal deck at typical, range 8 read -0.058 % and range 7 -0.031 %. Two terms were found
+by making one element ideal at a time. The phase-1 kick into VCM had not settled when T was
+isolated, and its residue reached the output multiplied by about 6.8. The OTA in phase 1, with
+C_O alone as feedback, had 7 to 14 degrees of phase margin and rang into the start level. The
+rebuilt VCM buffer leaves the same residue on every range, so it cancels in the relative gains,
+and the OTA's PMOS cascodes were shortened to 30/0.75 um and its mirror lengthened to 50/4 um,
+which gives 46 degrees in phase 1. No range's nominal gain error now exceeds 0.006 %.
+
+## 19 Drawn core refused by DRC and LVS
+
+The first layout had 21 V4.c1 errors, because each bottom-plate lane's last Via4 overhung the end
+of its Metal4 lane by 0.2 um; the lanes were extended by 0.4 um. LVS refused the schematic's
+estimated wire-load capacitors, which are ideal elements, so they were removed from the
+integrator and its generator, and the extracted wiring now stands in for them. T's exits first
+ran 1.25 um from the bref, bin0 and bin1 lanes, so one bin1 unit coupled 4.8 fF to T against
+1.6 fF elsewhere, which would have moved range 0's gain by +0.55 %. The exits were moved into
+the gaps beside the middle column.
+
+## 20 Settling bench could not run on the extracted core
+
+The loop-gain half of the settling bench instantiates the OTA and switch subcircuits, which the
+flat extracted core does not define, so ngspice stopped on an unknown subcircuit. The bench now
+includes the integrator's netlist, and signoff serves those two subcircuits from the schematic.
+
+## 21 Extracted core slower than its schematic
+
+Magic extracts every finger of a drawn transistor as a device of its own, so the extracted core
+held 141 MOS devices against the schematic's 61, and a 20-cycle conversion took as long as the
+first cut's despite 25 % fewer Newton iterations. `layout/merge_fingers.py` writes the
+extracted netlist again with each set of parallel fingers (same gate, bulk, length and pair of
+channel nets) as one device of the summed width and junction areas, with ng set to the finger
+count, and keeps every wiring capacitor. The converter's benches simulate that netlist. The
+settling bench at slow read 222.0 ns on both netlists.

@@ -2,13 +2,15 @@
 
 ## 1 Design
 
-gr_clockgen turns the VDDD-level clock and controls of guerun_ctrl into the VDDA-level switch phases of the integrator, and returns the comparator decision to VDDD. The circuit is in `analog/gr_clockgen.spice` and contains 189 sg13_hv transistors and 4 MOS capacitors, each device with the reason for its size.
+gr_clockgen turns the VDDD-level clock and controls of guerun_ctrl into the VDDA-level switch phases of the integrator, and returns the comparator decision to VDDD. The circuit is in `analog/gr_clockgen.spice` and contains 169 sg13_hv transistors and 2 MOS capacitors, each device with the reason for its size.
 
 Every VDDD input passes a four-transistor shifter. One input NMOS (w = 2 µm) pulls one node low while the input is high. The second NMOS has its gate on VDDD and its source on the input, so it pulls the other node low while the input is low and no VDDD inverter is needed. The cross-coupled PMOS are long and weak (w = 0.3 µm, l = 2 µm), so that a 1.08 V gate still flips the pair at 3.6 V at the slow corner, and no current flows once the pair has flipped. The static selects s0 to s5 and their complements are the two shifter nodes themselves. The test bus switch (atbs = atb_en and not run) is a shifter of the same kind with the run gating in its pull-down branches.
 
-The phases come from a non-overlap loop on VDDA. Phase 1 is requested while clk is high and p2d is low, and this request is the strobe. Phase 2 is requested while clk is low, run is high and p1db is high. Each request reaches its early phase through a rising delay, in which a long NMOS (w = 0.3 µm, l = 10 µm) discharges a MOS capacitor of about 75 fF, so p1e and p2e fall at gate speed and rise 15 to 24 ns after the late phase of the other side has fallen. For phase 2 the long NMOS is the bottom device of the request NAND. A second cell delays both edges by about 6 to 10 ns and drives the late pair, whose first output switches one predriver ahead of its complement. Each loop waits for the later output of the other late pair (p2d for the strobe, p1db for phase 2), so the strobe rises after both p2d and p2db have fallen.
+The phases come from a non-overlap loop on VDDA. Phase 1 is requested while clk is high and p2d is low, and this request is the strobe. Phase 2 is requested while clk is low, run is high and p1db is high. Each request node is pulled down by a long NMOS (w = 0.3 µm, l = 10 µm) against a MOS capacitor of about 75 fF and pulled up at gate speed, so each phase rises 15 to 24 ns after the late phase of the other side has fallen, and falls within a few nanoseconds of its request. For phase 2 the long NMOS is the bottom device of the request NAND.
 
-ref_en, os_en and cr_en are registered on the clk rise and would reach the phase 2 gates before p2d falls. They are therefore caught in three clocked shifters, written only while the phase 1 early signal is high. These hold act_r = dec and ref_en, act_g = act_r and cr_en, and os_en through phase 2. dec itself needs no latch, because the comparator holds it from one strobe to the next. Each held pair carries two small NMOS keepers, because a floating low node is lifted by about 1 V through the output gates by the late edges and the gates then draw crowbar current. The trim signs are applied by transmission gates on the static os_neg and cr_neg, which select the held value or its complement.
+One driver cell serves each phase. Its first stage inverts the request node into the early phase (p1e or p2e), and its second stage makes the complement. The late pair is driven from these two nodes by weak stages (w = 0.5 µm and 1 µm) into the 0.6 pF of the group switches, so p1d and p1db both trail the early pair by the weak stage's delay on both edges. Every edge of a phase therefore lies within three gate delays of its request, which keeps the number of transitions in series after each clk edge small. A transient simulation takes its time points in these bursts, so the short chain is what keeps a conversion fast (guerun design failures, section 12). The strobe waits for p2d, which comes one stage after p2db.
+
+ref_en, os_en and cr_en are registered on the clk rise and would reach the phase 2 gates before p2d falls. They are therefore caught in three clocked shifters, written only while the phase 1 early signal is high. They are written while p1e is high and hold act_r = dec and ref_en, act_g = act_r and cr_en, and os_en through phase 2. dec itself needs no latch, because the comparator holds it from one strobe to the next. Each held pair carries two small NMOS keepers, because a floating low node is lifted by about 1 V through the output gates by the late edges and the gates then draw crowbar current. The trim signs are applied by transmission gates on the static os_neg and cr_neg, which select the held value or its complement.
 
 Each late output is a single gate on p1d, p2d or their complements, as listed in the following table.
 
@@ -51,14 +53,14 @@ The testbench `benches/clockgen.sp` drives every VDDD input through 2 kΩ with 0
 
 | run | VDDA (V) | VDDD (V) | temperature (°C) | non-overlap min (ns) | non-overlap max (ns) | early-to-late (ns) | strobe to p1e (ns) | clk to p1e (ns) | supply (µA) |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 3.3 | 1.2 | 27 | 19.4 | 19.5 | 8.3 | 19.2 | 32.0 | 14.2 |
-| typical, high | 3.6 | 1.2 | 27 | 17.8 | 17.9 | 7.7 | 17.6 | 29.5 | 15.9 |
-| slow | 3.0 | 1.08 | −40 | 18.4 | 18.6 | 7.6 | 18.2 | 30.6 | 12.0 |
-| fast | 3.6 | 1.32 | 85 | 19.9 | 19.9 | 8.6 | 19.6 | 32.9 | 16.9 |
-| slow, crossing | 3.6 | 1.08 | −40 | 15.2 | 15.3 | 6.5 | 15.0 | 25.7 | 15.2 |
-| fast, crossing | 3.0 | 1.32 | 85 | 24.0 | 24.0 | 10.2 | 23.6 | 39.3 | 13.3 |
+| typical | 3.3 | 1.2 | 27 | 19.4 | 23.1 | 4.37 | 18.9 | 28.0 | 15.8 |
+| typical, high | 3.6 | 1.2 | 27 | 17.8 | 21.1 | 4.17 | 17.4 | 26.0 | 18.2 |
+| slow | 3.0 | 1.08 | −40 | 18.7 | 23.0 | 4.86 | 18.2 | 28.3 | 12.7 |
+| fast | 3.6 | 1.32 | 85 | 19.7 | 22.9 | 3.98 | 19.2 | 27.5 | 19.7 |
+| slow, crossing | 3.6 | 1.08 | −40 | 15.4 | 18.9 | 4.43 | 14.9 | 24.2 | 17.0 |
+| fast, crossing | 3.0 | 1.32 | 85 | 23.7 | 27.8 | 4.52 | 23.2 | 32.5 | 14.9 |
 
-The block budget is a non-overlap of 10 to 40 ns at every corner, an early-to-late gap of at least 3 ns, a strobe at least 10 ns ahead of p1e and 40 µA at the typical corner. In all six runs the 48 sampled output levels match the logic functions (logic_errors = 0), p2e and p2d stay below 12 mV through the cycle with run low while the strobe still toggles, and the strobe rises 0.7 to 0.9 ns after p2d and p2db have fallen and 0.27 to 0.36 ns after the last phase 2 late output. The VDDA current between edges is below 4 nA.
+The block budget is a non-overlap of 10 to 40 ns at every corner, an early-to-late gap of at least 3 ns, a strobe at least 10 ns ahead of p1e and 40 µA at the typical corner. In all six runs the 48 sampled output levels match the logic functions (logic_errors = 0), p2e and p2d stay below 20 mV through the cycle with run low while the strobe still toggles, and the strobe rises 2.0 to 2.1 ns after p2d and p2db have fallen and 0.45 to 0.50 ns after the last phase 2 late output. The VDDA current between edges is below 3 nA. The table comes from the testbench deck as signoff writes it for the typical corner, rerun by hand with the process, supplies and temperature of each row. The row typical, high and the slow crossing were also run by `signoff sim signoff/guerun.toml clockgen` and gave the same non-overlap.
 
 The operating point converges by gmin stepping from a start with clk low and from a start with clk high (run high or low, rst high). The direct Newton iteration fails on the cross-coupled shifters, so the testbench keeps `option noopiter`.
 
