@@ -138,7 +138,9 @@ are in the README's results and run-time tables, each with the run that made it.
      - medium
      - The phase-1 kick into VCM left a residue on T, and the OTA rang in phase 1 with C_O alone
        as feedback. VCM's buffer was rebuilt, the OTA's PMOS cascodes were shortened and its
-       mirror was lengthened, which removed the systematic term.
+       mirror was lengthened, which removed the systematic term on the schematic. The drawn
+       core adds a term of its own, -0.084 % on range 8 from the coupling of the bottom-plate
+       lanes, and the rows are met with range 8's bound at -0.186 %.
      - make gain-sweep, 200 samples at typical; gain rows in CI
    * - 14
      - The trimmed bench drew no mismatch, so a reversed or dead trim_os path stayed within
@@ -165,8 +167,10 @@ are in the README's results and run-time tables, each with the run that made it.
        planned floor.
      - medium
      - VCM is set to the middle of the OTA's half-gain swing at every corner, from a divider
-       of VDDA and a diode level and a replica fed by mirrored currents.
-     - OTA swing bench at three corners; trimmed bench at slow (vout_min)
+       of VDDA and a diode level and a replica fed by mirrored currents. The trimmed check
+       conversion at 2.5 LSB still reaches 71 mV below the half-gain level at slow, so the
+       OTA's swing is open.
+     - OTA swing bench at three corners; trimmed bench at slow (vout_min), open
    * - 18
      - The settling bench's operating point converged only through the transient fallback.
      - medium

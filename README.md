@@ -105,57 +105,98 @@ step, or whose code saturates, raises `OverloadError` and sets no pin.
 
 ## 5 Results
 
-Every figure below is from the schematic, with estimated wire loads, simulated in ngspice with
-the kit's models and the logic co-simulated in Icarus where it acts. No figure comes from the
-error model or from an extracted layout yet. Each row names its bench and the run that made it.
-The runs named "CI" are the benches of one whole `signoff run signoff/guerun.toml` on a clean
-clone, and the others are `signoff sim signoff/guerun.toml BENCH --corner CORNER`. The
-specification's rows are listed in the following table.
+Every bench simulates the drawn integrator core as extracted, with its wiring capacitance and
+with parallel fingers merged, and the other cells from their schematics with estimated wire
+loads. The logic is co-simulated in Icarus where it acts. No figure comes from the error model,
+which is not built yet. The run named CI is the whole of `.ci/run` on a clean clone of commit
+42a0977, which ran `signoff run signoff/guerun_core.toml` and then `signoff run
+signoff/guerun.toml`. signoff reports these rows as met on the schematic, because the cells
+other than the core have no layout. The runs named schematic are `signoff sim
+signoff/guerun.toml BENCH --corner CORNER` on the same cells with the core's schematic in place of
+its layout. The specification's rows are listed in the following table.
 
-| row | limit | typical | slow | fast | bench, run |
+| row | limit | typical | slow | fast | netlist, run |
 |---|---|---|---|---|---|
-| conversion_typical, conversion_corners (LSB) | ±2 | +0.53 | +0.16 | +0.92 | conversion; typical and fast each alone, slow in CI with 0.2 ns clock edges |
-| supply_current (mA) | ≤ 0.4 | 0.214 | 0.206 | 0.226 | conversion, same runs |
-| code_error_trimmed (LSB) | ±1 | -0.03, -0.12 | -0.03, +0.11 | not yet run with 1 ns clock edges | trimmed, CI with 0.2 ns clock edges |
-| gain_range1 to gain_range8, 3 sigma of 30 (%) | ±0.2 | 0.109 to 0.193 | | | gain, typical run (samples run at typical only) |
-| offset_before_trim, 3 sigma of 30 (mV, stretch) | ±10 | 8.6 | | | gain, typical run |
-| integrator_settling (ns) | ≤ 400 at slow | 200.1 | 205.6 | 193.7 | settling, each corner |
-| integrator_phase_margin (deg) | ≥ 60 | 97.0 | 99.7 | 94.7 | settling, each corner |
-| comparator_decision (ns) | ≤ 50 | 0.91 | 0.98 | 0.89 | comparator, each corner |
+| conversion_typical, conversion_corners (LSB) | ±2 | -0.83 | -0.41 | -1.32 | extracted, CI |
+| supply_current (mA) | ≤ 0.4 | 0.216 | 0.210 | 0.225 | extracted, CI |
+| code_error_trimmed (LSB), checks at 2.5 and 252.5 LSB | ±1 | +0.08, +0.23 | +0.04, +0.18 | +0.15, +0.28 | extracted, CI |
+| gain_range1 to gain_range8, worst of mean ± 3 sigma of 30 (%) | ±0.2 | 0.100 to 0.186 | | | extracted, CI (samples at typical only) |
+| same rows on the schematic (%) | ±0.2 | 0.103 to 0.145 | | | schematic, 30 samples |
+| offset_before_trim, mean ± 3 sigma of 30 (mV, stretch) | ±10 | 11.6 | | | extracted, CI |
+| integrator_settling (ns) | ≤ 400 at slow | 201.6 | 222.0 | 183.4 | extracted, CI |
+| same row on the schematic (ns) | | 187.1 | 211.4 | 169.8 | schematic |
+| integrator_phase_margin (deg) | ≥ 60 | 91.7 | 95.5 | 89.2 | extracted, CI |
+| same row on the schematic (deg) | | 91.9 | 96.3 | 89.3 | schematic |
+| core_settling (ns), guerun_core | ≤ 400 at slow | | 222.0 | | extracted (Magic's netlist), CI |
+| comparator_decision (ns) | ≤ 50 | 0.91 | 0.98 | 0.89 | schematic, CI |
+| clockgen_cross_nonoverlap (ns), VDDA 3.6 V | 10 to 40 | | 15.4 | | schematic, CI |
 | code_error_model, inl_widest, model_agreement | | | | | not built |
 | logic_bench, logic_reset, flow rows | | | | | not built |
 
-The slow conversion and the trimmed runs predate the bench clock's 1 ns edges (see
-`doc/failures.md`), and with 0.2 ns edges the fast conversion stopped at 73 us. The conversion at
-mid-scale on the widest range (1.28 V) gave code 129 at typical and fast and 128 at slow, with the integrator between 1.15 V and 2.12 V at typical and between 0.90 V and 1.85 V at
-slow, and a VCM excursion of 70 mV over the conversion. The first trim conversion at typical
-(range 8 at 20 LSB) read +0.16 LSB, and the second (range 0 at 224 LSB, with VREFP 2 % high)
-read -3.92 LSB, from which the procedure found +0.56 LSB of offset and -2.00 % of gain error
-and set trim_os to 265 (-9/16 LSB) and trim_cr to 84 (C_R smaller by 20/1024). The checks at
-2.5 LSB and 252.5 LSB then read -0.03 LSB and -0.12 LSB.
+The drawn core passed DRC with zero errors and matched its schematic in LVS, and the planted
+fault g5_unit_in_g4 was caught by LVS (CI, guerun_core). It measures 181.1 µm by 278.2 µm and
+adds 1654 fF of wiring capacitance, as the layout note details.
 
-The project's own row, clockgen_cross_nonoverlap, holds the phase non-overlap at slow with
-VDDA at 3.6 V against VDDD at 1.08 V. It gave 15.2 ns against 10 to 40 ns, and the opposite
-crossing (fast, VDDA 3.0 V, VDDD 1.32 V) gave 24.0 ns (clockgen, each run). The comparator at
-the same two crossings decided in 0.82 ns and 1.06 ns. Per-block figures are in `doc/`.
+The conversion at mid-scale on the widest range (1.28 V) gave code 127 at typical and fast and
+128 at slow (CI). The integrator stayed between 0.99 V and 1.94 V at typical, 0.98 V and
+1.85 V at slow and 1.08 V and 2.03 V at fast. VCM moved by -0.008 mV from the end of phase 1 to
+the end of phase 2 in cycle 2 and by +0.022 mV in cycle 250 at typical, and by at most 0.019 mV
+at the other corners, while its excursion over the whole conversion, phase-1 kicks included,
+was 71 to 73 mV.
+
+The trimmed bench draws mismatch from the kit's mismatch sections with seed 2 and keeps VREFP
+2 % high. Its first two conversions found an untrimmed offset of
+-7.60 LSB at typical, -5.85 LSB at slow and -9.26 LSB at fast and a gain error of -1.91 % at
+every corner, and set trim_os to 122, 94 and 149 and trim_cr to 84 (CI). The integrator of the
+two check conversions stayed between 0.520 V and 2.390 V at typical, 0.451 V and 2.325 V at slow
+and 0.598 V and 2.496 V at fast. The check at 2.5 LSB therefore goes below the OTA's half-gain
+level at every corner, by 71 mV at slow, where that level is 0.522 V (OTA swing testbench on the
+schematic). The trimmed code error still meets its row, and the shortfall stands in
+signoff/pending.
+
+The range gains carry a systematic term from the drawn core. Their 30-sample means on the
+extracted core grow with the number of units to -0.084 % on range 8, against 0.006 % at most on
+the schematic, because the bottom-plate lanes of the small groups couple more to T and VG than
+those of G4 and G5 (design failures, section 22). The rows are met, with range 8's bound at
+-0.186 %. The 200-sample sweep of `make gain-sweep` on the schematic, before and after the fix of
+the schematic's own term, is given in section 3 of the gr_integrator note, where range 8's mean
+moved from -0.058 % to -0.004 % (seed 11).
+
+The OTA swing testbench puts the half-gain levels at 0.522 V and 2.248 V at slow, and VCM within
+12 mV of their centre at every corner (schematic). The bias testbench gives VCM, its kick
+recovery within phase 1 and its start-up from a supply ramp at every corner, as the gr_bias note
+lists (schematic). The crossed corners, slow process with VDDA at 3.6 V and fast process with
+VDDA at 3.0 V, met every row that applies to each block (`make crossings`, crossings note).
 
 ### 5.1 Run times
 
-The run times are listed in the following table, on this machine with one thread an ngspice run.
+The profile of a 20-cycle conversion at typical (22 µs with the supply ramp, `rusage all`) is
+listed in the following table, before the rework and after it. Both were run on this machine with
+one thread each while other simulations shared it, so the times compare with each other only.
+
+| figure | first cut | now |
+|---|---|---|
+| equations | 2,415 | 2,322 |
+| accepted time points (a µs) | 19,280 (876) | 14,861 (675) |
+| rejected time points (a µs) | 6,762 (307) | 4,741 (216) |
+| Newton iterations (a point) | 88,877 (3.4) | 66,313 (3.4) |
+| analysis time (s) | 148.5 | 104.8 |
+| device loading, factoring, solving (s) | 122.5, 14.5, 5.6 | 82.6, 13.5, 4.2 |
+
+The run times are listed in the following table, with one thread an ngspice run.
 
 | run | time | budget |
 |---|---|---|
-| one transistor-level conversion at typical, alone | about 25 min | 5 min |
-| the same within CI, 11 runs on 8 cores | 37 min | |
-| gain, one sample | 25 s | 90 s |
-| settling, one corner | about 40 s | 90 s |
-| comparator, one corner | 23 s | 90 s |
-| trimmed, two stages of two conversions | about 75 min in CI | 60 min |
-| CI, whole | 66 min | 60 min |
+| one conversion at typical, alone (`signoff sim signoff/guerun.toml conversion --corner typical`) | 17.6 min, against about 25 min for the first cut | 8 min (aim 5) |
+| one conversion within CI, 9 runs and more at once on 8 cores | 24 min | |
+| trimmed bench, two stages of two conversions side by side, within CI | about 46 min | |
+| CI, whole, on 8 cores | 43 min 23 s | 60 min |
+| CI, processor time (user and system) | 305 core-minutes | 200 core-minutes |
 
-One conversion is five times its budget, and the trimmed bench is over its own. The cause and
-what was cut are in `doc/failures.md`. Fewer edge events and fewer devices in the phase
-generator are the next remedy.
+A conversion is still over its budget, and CI's processor time is over its 200 core-minutes, so
+a machine with 2 cores would not finish CI inside its 120-minute limit. The cause, the rework of
+the phase generator, the merged fingers and the tolerances that were tried and dropped are in
+the design failures, sections 12 to 14 and 21.
 
 ### 5.2 Open items
 
@@ -169,13 +210,17 @@ A fresh machine is set up, and one conversion is run at the typical corner, by
     bash .ci/setup
     make conversion
 
-and the whole check that CI makes (logic build, netlist regeneration, unit tests, `signoff run`)
-is
+and the whole check that CI makes (logic build, netlist regeneration, unit tests, the core's
+GDS and its extraction, `signoff run` of the drawn core and then of the converter) is
 
     make check
 
+Two runs are kept out of CI for their length. `make gain-sweep` runs 200 mismatch samples of the
+gain bench at typical, and `make crossings` runs each block's shortest bench at the two crossed
+corners.
+
 The project needs ngspice 45 with its Icarus co-simulation (ivlng), Icarus Verilog, the IHP
-SG13G2 kit under PDK_ROOT, Python 3 with numpy and pytest, and `signoff`, the project's sign-off
-command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
+SG13G2 kit under PDK_ROOT, Python 3 with numpy, pytest and the klayout module, and `signoff`, the
+project's sign-off command. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which
 CI prints first.

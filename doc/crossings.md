@@ -13,14 +13,20 @@ Each crossing is the locked corner with VDDA set by `--at vdd=`, so VDDD and the
 
 ## 2 Results
 
-The results below come from the schematics with estimated wire loads, made by `python3 benches/crossings.py --out /tmp/bias/cross`, which is the command of `make crossings` with another output folder. It exited 0, with no figure missed. The netlists run were gr_integrator `8f90d6664b`, gr_comparator `d498d04bff`, gr_bias `35b5b93a02` and gr_clockgen `dc501df3de7a6fd379f9f78268c040d8cfe2eece`. The main figures are listed in the following table, and the full table also holds each bench's intermediate measures.
+The results below come from `make crossings`, run on the netlists of the commit that CI ran. The
+integrator is the drawn core extracted with its fingers merged, and the other cells are
+schematics with estimated wire loads. It exited 0, with no figure missed. The netlists run were
+gr_integrator (schematic `8f90d6664b`, drawn by the layout script of the same commit),
+gr_comparator `d498d04bff`, gr_bias `35b5b93a02` and gr_clockgen `c54ba034f9`. The main
+figures are listed in the following table, and the full table also holds each bench's
+intermediate measures.
 
 | block | figure | limit | slow_high | fast_low | status |
 |---|---|---|---|---|---|
-| gr_integrator | settle_ns (ns) | ≤ 400 | 210.8 | 179.6 | met |
+| gr_integrator | settle_ns (ns) | ≤ 400 | 221.4 | 192.2 | met |
 | gr_integrator | pm_deg (deg) | ≥ 60 | 90.9 | 91.8 | met |
-| gr_integrator | vout_min (V) | | 1.456 | 1.246 | |
-| gr_integrator | vout_max (V) | | 2.532 | 2.346 | |
+| gr_integrator | vout_min (V) | | 1.451 | 1.242 | |
+| gr_integrator | vout_max (V) | | 2.541 | 2.351 | |
 | gr_comparator | decision_ns (ns) | ≤ 50 | 0.82 | 1.06 | met |
 | gr_comparator | supply_ua (µA) | | 10.3 | 10.4 | |
 | gr_bias | vcm_v (V) | | 1.571 | 1.352 | |
@@ -30,7 +36,7 @@ The results below come from the schematics with estimated wire loads, made by `p
 | gr_bias | kick_residual_uv (µV) | | 4.0 | 0.14 | |
 | gr_bias | startup_us (µs) | | 1.024 | 1.017 | |
 | gr_bias | startup_hysteresis_mv (mV) | | 0.046 | 0.078 | |
-| gr_clockgen | nonoverlap_ns (ns) | 10 to 40 | 17.3 | 22.1 | met |
+| gr_clockgen | nonoverlap_ns (ns) | 10 to 40 | 15.4 | 23.7 | met |
 
 The operating points of the settling bench converged by gmin stepping at both crossings, with no transient fallback.
 

@@ -176,3 +176,26 @@ extracted netlist again with each set of parallel fingers (same gate, bulk, leng
 channel nets) as one device of the summed width and junction areas, with ng set to the finger
 count, and keeps every wiring capacitor. The converter's benches simulate that netlist. The
 settling bench at slow read 222.0 ns on both netlists.
+
+## 22 Range gain error from the drawn core's wiring
+
+On the extracted core the 30 samples of the gain bench read a mean of -0.084 % on range 8 and
+-0.076 % on range 7 against the schematic's 0.006 %, again growing with the number of units.
+The extracted netlist gives each unit's bottom-plate net 1.78 to 1.86 fF to T for G0 to G2 but
+1.61 fF for G4 and 1.56 fF for G5, and 0.18 to 0.26 fF to VG for G0 and G1 against 0.02 fF for
+G5, because the lanes of the small groups run next to the T bus and the VG stub at the centre of
+the array. Both couplings add to the charge of a group, so the small groups that form range 0
+weigh about 0.1 % more a unit than range 8. The gain rows are still met, with range 8's bound at
+-0.186 % against 0.2 %. The fix is in the layout: equal lane coupling for every group, by
+routing the lanes of G0 to G3 away from the T bus and the VG stub or by giving G4 and G5
+matching coupling.
+
+## 23 Integrator below the OTA's half-gain level after trim
+
+With seed 2 the trimmed bench's check conversion at 2.5 LSB on range 0 took the integrator to
+0.451 V at slow, 0.520 V at typical and 0.598 V at fast, each below the level where the OTA's
+gain has fallen to half (0.522 V, 0.570 V and 0.624 V). The offset trim adds its steps of
+V_step/16 to an excursion that already spans about one V_step below VCM, and the OTA's
+half-gain swing is only 1.73 V wide at slow. The trimmed code error still reads +0.04 LSB
+there. The fix needs a wider output swing of the OTA, such as lower overdrive in its output
+cascodes, and it is open.
