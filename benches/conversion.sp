@@ -153,9 +153,9 @@ CC7 code7 0 10f
 
 * ngspice tightens trtol to 1 once XSPICE devices are present, and trtol 7 is
 * restored here. trtol 12 cut the Newton iterations by 13 % and moved the
-* integrator by 0.1 mV after 20 cycles, but it stopped one of thirteen runs on
-* "timestep too small" in the supply ramp, and trtol 25 stopped whole
-* conversions at a driver fed by a delay ramp. reltol 5e-4 stopped within eight
+* integrator by 0.1 mV after 20 cycles, but it stopped a ten-cycle run with a
+* mismatch draw on "timestep too small" in the supply ramp, and trtol 25
+* stopped whole conversions at a driver fed by a delay ramp. reltol 5e-4 stopped within eight
 * cycles. The step cap stays at tstep, because ngspice sets its least step to
 * 1e-11 of the cap, and a cap of 50 ns stopped every one of five conversions
 * near a clock edge.
