@@ -5,19 +5,18 @@
 """Run each block's shortest bench where supply and corner are crossed.
 
 The logic supply comes from the corner itself, so only VDDA is set with --at.
+The verdicts are signoff's own row lines, printed as signoff gives them.
 """
 
 import argparse
 import re
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/guerun.toml"
-LIMIT_FILES = ["signoff/guerun.limits.toml", "signoff/guerun.toml"]
 
 #-------------------------------------------------------------------------------
 # Crossings and benches
@@ -37,16 +36,7 @@ BENCHES = [
 
 FIGURE_LINE = r"^{bench} {corner} vdd={vdd}: (.*)$"
 PAIR = re.compile(r"(\w+)=([-+0-9.eE]+|nan|inf)")
-
-
-def load_limits():
-    limits = {}
-    for name in LIMIT_FILES:
-        with open(ROOT / name, "rb") as handle:
-            for row in tomllib.load(handle).get("spec", []):
-                if "min" in row or "max" in row:
-                    limits.setdefault(row["figure"], []).append(row)
-    return limits
+ROW_LINE = re.compile(r"^row \S+, .*$", re.MULTILINE)
 
 
 def parse_figures(bench, corner, vdd, text):
@@ -56,23 +46,6 @@ def parse_figures(bench, corner, vdd, text):
     if match is None:
         return {}
     return {name: float(value) for name, value in PAIR.findall(match.group(1))}
-
-
-def judge(value, rows):
-    """Return the limit text and whether the value misses any row."""
-    texts = []
-    missed = False
-    for row in rows:
-        low, high = row.get("min"), row.get("max")
-        if low is not None and high is not None:
-            texts.append(f"{low:g} to {high:g}")
-        elif low is not None:
-            texts.append(f">= {low:g}")
-        else:
-            texts.append(f"<= {high:g}")
-        if value != value or (low is not None and value < low) or (high is not None and value > high):
-            missed = True
-    return "; ".join(texts), missed
 
 
 def run(bench, crossing, corner, vdd, out):
@@ -93,7 +66,6 @@ def main():
     parser.add_argument("--bench", action="append", help="run only these benches")
     options = parser.parse_args()
 
-    limits = load_limits()
     benches = [item for item in BENCHES if not options.bench or item[1] in options.bench]
     results = {}
     versions = {}
@@ -111,8 +83,9 @@ def main():
     failures = 0
     for name, corner, vdd, words in CROSSINGS:
         print(f"\n## Crossing {name} ({words})\n")
-        print("| block | netlist | figure | value | limit | status |")
-        print("|---|---|---|---|---|---|")
+        print("| block | netlist | figure | value |")
+        print("|---|---|---|---|")
+        verdicts = []
         for cell, bench in benches:
             corner, vdd, command, code, text = results[(bench, name)]
             figures = parse_figures(bench, corner, vdd, text)
@@ -120,18 +93,20 @@ def main():
                 failures += 1
                 lines = [line for line in text.splitlines() if "SIGNOFF" in line or "not measured" in line]
                 reason = lines[0] if lines else f"exit {code}, no figures"
-                print(f"| {cell} | {versions[cell][:10]} | {bench} run | exit {code} | | failed: {reason} |")
+                print(f"| {cell} | {versions[cell][:10]} | {bench} run failed | {reason} |")
             for figure, value in figures.items():
-                rows = limits.get(f"{bench}.{figure}", [])
-                limit, missed = judge(value, rows)
-                status = "missed" if missed else ("met" if rows else "")
-                failures += missed
-                print(f"| {cell} | {versions[cell][:10]} | {figure} | {value:.5g} | {limit} | {status} |")
+                print(f"| {cell} | {versions[cell][:10]} | {figure} | {value:.5g} |")
+            for line in ROW_LINE.findall(text):
+                verdicts.append(line)
+                failures += not re.match(r"^row \S+, met\b", line)
+        print("\nsignoff's row verdicts:\n")
+        for line in verdicts:
+            print(f"  {line}")
 
     print("\nCommands:")
     for (bench, name), (corner, vdd, command, code, _) in results.items():
         print(f"  {command}   (exit {code})")
-    print(f"\n{failures} figure(s) missed or missing")
+    print(f"\n{failures} run(s) or row(s) failed, missed or not measured")
     return 1 if failures else 0
 
 

@@ -9,7 +9,7 @@ The locked corners pair slow process with the low supply and fast process with t
 | slow_high | ss | −40 | 3.6 | 1.08 | wcs |
 | fast_low | ff | 85 | 3.0 | 1.32 | bcs |
 
-Each crossing is the locked corner with VDDA set by `--at vdd=`, so VDDD and the passive corners come from the corner itself. The benches are settling for gr_integrator, comparator for gr_comparator, bias for gr_bias (with its start-up from a supply ramp) and clockgen for gr_clockgen, which runs last. `make crossings` runs `benches/crossings.py`, which prints one table for each crossing with every figure that the benches print, the limit where the specification's limits hold a row for that figure, and the `git hash-object` of each block's netlist. It exits non-zero when a figure misses its limit or a bench gives no figures.
+Each crossing is the locked corner with VDDA set by `--at vdd=`, so VDDD and the passive corners come from the corner itself. The benches are settling for gr_integrator, comparator for gr_comparator, bias for gr_bias (with its start-up from a supply ramp) and clockgen for gr_clockgen, which runs last. `make crossings` runs `benches/crossings.py`, which prints one table for each crossing with every figure that the benches print and the `git hash-object` of each block's netlist, followed by the row verdicts that signoff itself prints for those runs. It exits non-zero when a run fails, gives no figures, or has a row that signoff reports as missed or not measured.
 
 ## 2 Results
 
@@ -21,7 +21,7 @@ gr_comparator `d498d04bff`, gr_bias `35b5b93a02` and gr_clockgen `c54ba034f9`. T
 figures are listed in the following table, and the full table also holds each bench's
 intermediate measures.
 
-| block | figure | limit | slow_high | fast_low | status |
+| block | figure | limit | slow_high | fast_low | signoff's verdict |
 |---|---|---|---|---|---|
 | gr_integrator | settle_ns (ns) | ≤ 400 | 221.4 | 192.2 | met |
 | gr_integrator | pm_deg (deg) | ≥ 60 | 90.9 | 91.8 | met |
