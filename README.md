@@ -190,8 +190,8 @@ The run times are listed in the following table, with one thread an ngspice run.
 | one conversion at typical, alone (`signoff sim signoff/guerun.toml conversion --corner typical`) | 17.6 min, against about 25 min for the first cut | 8 min (aim 5) |
 | one conversion within CI, 9 runs and more at once on 8 cores | 24 min | |
 | trimmed bench, two stages of two conversions side by side, within CI | about 46 min | |
-| CI, whole, on 8 cores | 43 min 23 s | 60 min |
-| CI, processor time (user and system) | 305 core-minutes | 200 core-minutes |
+| CI, whole, on 8 cores (clean clones of 42a0977 and a2900ee) | 43 min 23 s, 43 min 22 s | 60 min |
+| CI, processor time (user and system), same runs | 305, 299 core-minutes | 200 core-minutes |
 
 A conversion is still over its budget, and CI's processor time is over its 200 core-minutes, so
 a machine with 2 cores would not finish CI inside its 120-minute limit. The cause, the rework of
