@@ -63,12 +63,6 @@ XMPB1 zb b1 vdd vdd sg13_hv_pmos w=2u l=0.45u    $ series pair, double width
 XMPB2 y  b2 zb  vdd sg13_hv_pmos w=2u l=0.45u    $ series pair, double width
 .ends gr_clockgen_oai22
 
-* Transmission gate, conducting while en is high
-.subckt gr_clockgen_tg a y en enb vdd vss
-XMN  y en  a vss sg13_hv_nmos w=0.5u l=0.45u     $ static select, any size passes
-XMP  y enb a vdd sg13_hv_pmos w=0.5u l=0.45u     $ static select, any size passes
-.ends gr_clockgen_tg
-
 *-------------------------------------------------------------------------------
 * Level shifter, VDDD to VDDA
 *-------------------------------------------------------------------------------
@@ -108,7 +102,7 @@ Cwdb  db vss 30f                                 $ estimated wire load
 *-------------------------------------------------------------------------------
 * Clock generator
 *-------------------------------------------------------------------------------
-.subckt gr_clockgen clk run rst ref_en os_en os_neg cr_en cr_neg sel0 sel1 sel2 sel3 sel4 sel5
+.subckt gr_clockgen clk run rst ref_on trim_sel os_neg gain_sel cr_neg sel0 sel1 sel2 sel3 sel4 sel5
 + atb_en dec decd strobe p1e p1eb p2e p2eb p1d p1db p2d p2db rs rsb s0 s0b s1 s1b s2 s2b s3 s3b
 + s4 s4b s5 s5b rpb rrn ctpb ctn cgpb cgn atbs atbsb vdda vddd vss
 
@@ -118,6 +112,11 @@ XSRUN  run    runa   runb   vdda vddd vss gr_clockgen_shift
 XSRST  rst    rsta   rstb   vdda vddd vss gr_clockgen_shift
 XSOSN  os_neg osneg  osnegb vdda vddd vss gr_clockgen_shift
 XSCRN  cr_neg crneg  crnegb vdda vddd vss gr_clockgen_shift
+
+* Phase 2 plate controls, launched by the logic on the clk fall
+XSREF  ref_on   actr actrb vdda vddd vss gr_clockgen_shift
+XSTSL  trim_sel tsel tselb vdda vddd vss gr_clockgen_shift
+XSGSL  gain_sel gsel gselb vdda vddd vss gr_clockgen_shift
 
 * Group selects
 XSSEL0 sel0   s0     s0b    vdda vddd vss gr_clockgen_shift
@@ -159,9 +158,9 @@ XPH1   c1     p1e    p1eb   p1d    p1db   vdda vss gr_clockgen_phase
 * Phase 2 request, gated by run
 * The NAND pull-down is the weak stage of the rising delay. The request waits
 * for p1db, which trails p1e by the weak late stage.
-XMQA   q2     clkb   q2a    vss  sg13_hv_nmos w=1u l=0.45u    $ stack above the weak device
-XMQB   q2a    runa   q2b    vss  sg13_hv_nmos w=1u l=0.45u    $ stack above the weak device
-XMQC   q2b    p1db   vss    vss  sg13_hv_nmos w=0.3u l=10u    $ weak pull-down sets the non-overlap
+XMQC   q2     p1db   q2a    vss  sg13_hv_nmos w=0.3u l=10u    $ weak pull-down sets the non-overlap
+XMQA   q2a    clkb   q2b    vss  sg13_hv_nmos w=1u l=0.45u    $ stack below the weak device
+XMQB   q2b    runa   vss    vss  sg13_hv_nmos w=1u l=0.45u    $ stack below the weak device
 XMQPA  q2     clkb   vdda   vdda sg13_hv_pmos w=1u l=0.45u    $ fast reset at the clk rise
 XMQPB  q2     runa   vdda   vdda sg13_hv_pmos w=1u l=0.45u    $ fast reset when run falls
 XMQPC  q2     p1db   vdda   vdda sg13_hv_pmos w=1u l=0.45u    $ fast reset while p1d is high
@@ -175,53 +174,6 @@ XGRS   p1eb   rstb   rs     vdda vss gr_clockgen_nor2
 XIRS   rs     rsb    vdda vss gr_clockgen_inv
 Cwrs   rs     vss    5f                                       $ estimated wire load
 Cwrsb  rsb    vss    5f                                       $ estimated wire load
-
-* Cycle controls held through phase 2
-* ref_en, os_en and cr_en change on the clk rise, before p2d has fallen. Each
-* is caught in a clocked shifter that is written only while p1e is high, so no
-* late switch moves before p2e and p2d have opened. The NMOS keepers hold the
-* low node against the late edges coupled in through the output gates. A source
-* branch on a VDDD input is blocked in series whenever a parallel branch
-* conducts, so that no static current is drawn from the input.
-XMAP1  actr   actrb  vdda   vdda sg13_hv_pmos w=0.3u l=2u     $ weak, as in the shifter
-XMAP2  actrb  actr   vdda   vdda sg13_hv_pmos w=0.3u l=2u     $ weak, as in the shifter
-XMAK1  actr   actrb  vss    vss  sg13_hv_nmos w=0.3u l=0.45u  $ keeper, never fights a write
-XMAK2  actrb  actr   vss    vss  sg13_hv_nmos w=0.3u l=0.45u  $ keeper, never fights a write
-XMAS1  actrb  p1e    xas1   vss  sg13_hv_nmos w=1u l=0.45u    $ write enable
-XMAS2  xas1   dec    xas2   vss  sg13_hv_nmos w=1u l=0.45u    $ VDDA gate, strong enough
-XMAS3  xas2   ref_en vss    vss  sg13_hv_nmos w=2u l=0.45u    $ VDDD gate, as in the shifter
-XMAR1  actr   p1e    xar    vss  sg13_hv_nmos w=1u l=0.45u    $ write enable
-XMAR2  xar    decb   vss    vss  sg13_hv_nmos w=1u l=0.45u    $ VDDA gate, strong enough
-XMAR3  xar    dec    xar3   vss  sg13_hv_nmos w=1u l=0.45u    $ blocks the source branch
-XMAR4  xar3   vddd   ref_en vss  sg13_hv_nmos w=2u l=0.45u    $ conducts while ref_en is low
-
-XMGP1  actg   actgb  vdda   vdda sg13_hv_pmos w=0.3u l=2u     $ weak, as in the shifter
-XMGP2  actgb  actg   vdda   vdda sg13_hv_pmos w=0.3u l=2u     $ weak, as in the shifter
-XMGK1  actg   actgb  vss    vss  sg13_hv_nmos w=0.3u l=0.45u  $ keeper, never fights a write
-XMGK2  actgb  actg   vss    vss  sg13_hv_nmos w=0.3u l=0.45u  $ keeper, never fights a write
-XMGS1  actgb  p1e    xgs1   vss  sg13_hv_nmos w=1u l=0.45u    $ write enable
-XMGS2  xgs1   actr   xgs2   vss  sg13_hv_nmos w=1u l=0.45u    $ VDDA gate, strong enough
-XMGS3  xgs2   cr_en  vss    vss  sg13_hv_nmos w=2u l=0.45u    $ VDDD gate, as in the shifter
-XMGR1  actg   p1e    xgr    vss  sg13_hv_nmos w=1u l=0.45u    $ write enable
-XMGR2  xgr    actrb  vss    vss  sg13_hv_nmos w=1u l=0.45u    $ VDDA gate, strong enough
-XMGR3  xgr    actr   xgr3   vss  sg13_hv_nmos w=1u l=0.45u    $ blocks the source branch
-XMGR4  xgr3   vddd   cr_en  vss  sg13_hv_nmos w=2u l=0.45u    $ conducts while cr_en is low
-
-XMOP1  osen   osenb  vdda   vdda sg13_hv_pmos w=0.3u l=2u     $ weak, as in the shifter
-XMOP2  osenb  osen   vdda   vdda sg13_hv_pmos w=0.3u l=2u     $ weak, as in the shifter
-XMOK1  osen   osenb  vss    vss  sg13_hv_nmos w=0.3u l=0.45u  $ keeper, never fights a write
-XMOK2  osenb  osen   vss    vss  sg13_hv_nmos w=0.3u l=0.45u  $ keeper, never fights a write
-XMOS1  osenb  p1e    xos1   vss  sg13_hv_nmos w=1u l=0.45u    $ write enable
-XMOS2  xos1   os_en  vss    vss  sg13_hv_nmos w=2u l=0.45u    $ VDDD gate, as in the shifter
-XMOR1  osen   p1e    xos0   vss  sg13_hv_nmos w=1u l=0.45u    $ write enable
-XMOR2  xos0   vddd   os_en  vss  sg13_hv_nmos w=2u l=0.45u    $ conducts while os_en is low
-
-* Trim sign selects
-* tsel = os_en xnor os_neg, gsel = act_g xor cr_neg
-XTT1   osen   tsel   osneg  osnegb vdda vss gr_clockgen_tg
-XTT0   osenb  tsel   osnegb osneg  vdda vss gr_clockgen_tg
-XTG1   actgb  gsel   crneg  crnegb vdda vss gr_clockgen_tg
-XTG0   actg   gsel   crnegb crneg  vdda vss gr_clockgen_tg
 
 * Decision
 XDEC   dec    decb   vdda vss gr_clockgen_inv

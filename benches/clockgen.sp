@@ -17,24 +17,27 @@ VDDD  vddd 0 {vddd}
 *-------------------------------------------------------------------------------
 * Cycle k starts at the clk rise at 0.1 us + k us. Cycle 0 idles with run low,
 * cycle 1 resets with dec 0 and cycle 2 has dec 1 with both trims active.
-* Registered inputs change 5 ns after the clk rise.
+* run and rst change 5 ns after the clk rise, and the plate controls 5 ns after
+* the clk fall of cycle 2, so a late output moved by them shows as an early
+* crossing at that fall. With os_neg low and cr_neg high an active trim takes
+* its select low.
 VCLK  clk_s    0 PULSE(0 {vddd} 100n 0.2n 0.2n 499.8n 1u)
 VRUN  run_s    0 PWL(0 0 1105n 0 1105.2n {vddd})
 VRST  rst_s    0 PWL(0 0 1105n 0 1105.2n {vddd} 2105n {vddd} 2105.2n 0)
-VREF  ref_s    0 PWL(0 0 1105n 0 1105.2n {vddd})
-VOSE  ose_s    0 PWL(0 0 2105n 0 2105.2n {vddd} 3105n {vddd} 3105.2n 0)
-VCRE  cre_s    0 PWL(0 0 1105n 0 1105.2n {vddd} 3105n {vddd} 3105.2n 0)
+VREF  ref_s    0 PWL(0 0 2605n 0 2605.2n {vddd})
+VTSL  tsl_s    0 PWL(0 {vddd} 2605n {vddd} 2605.2n 0)
+VGSL  gsl_s    0 PWL(0 {vddd} 2605n {vddd} 2605.2n 0)
 VHI   high_s   0 {vddd}
 VLO   low_s    0 0
 
 RCLK  clk_s    clk    2k
 RRUN  run_s    run    2k
 RRST  rst_s    rst    2k
-RREF  ref_s    ref_en 2k
-ROSE  ose_s    os_en  2k
-ROSN  low_s    os_neg 2k
-RCRE  cre_s    cr_en  2k
-RCRN  high_s   cr_neg 2k
+RREF  ref_s    ref_on   2k
+RTSL  tsl_s    trim_sel 2k
+ROSN  low_s    os_neg   2k
+RGSL  gsl_s    gain_sel 2k
+RCRN  high_s   cr_neg   2k
 RSL0  high_s   sel0   2k
 RSL1  high_s   sel1   2k
 RSL2  high_s   sel2   2k
@@ -52,7 +55,7 @@ RDEC  dec_s    dec    1k
 *-------------------------------------------------------------------------------
 * Device under test
 *-------------------------------------------------------------------------------
-XDUT clk run rst ref_en os_en os_neg cr_en cr_neg sel0 sel1 sel2 sel3 sel4 sel5
+XDUT clk run rst ref_on trim_sel os_neg gain_sel cr_neg sel0 sel1 sel2 sel3 sel4 sel5
 + atb_en dec decd strobe p1e p1eb p2e p2eb p1d p1db p2d p2db rs rsb s0 s0b s1 s1b s2 s2b s3 s3b
 + s4 s4b s5 s5b rpb rrn ctpb ctn cgpb cgn atbs atbsb vdda vddd 0 gr_clockgen
 
@@ -116,8 +119,6 @@ CDECD decd   0 10f
 *-------------------------------------------------------------------------------
 * Opening of phase 2 at the clk rise of cycle 3
 *-------------------------------------------------------------------------------
-* os_en and cr_en fall 5 ns after this clk rise, so a late output that moves
-* before p2d has fallen shows up as an early first crossing.
 .meas tran r_p2e   when v(p2e)=vhalf   fall=1 td=3050n
 .meas tran r_p2eb  when v(p2eb)=vhalf  rise=1 td=3050n
 .meas tran r_p2d   when v(p2d)=vhalf   fall=1 td=3050n

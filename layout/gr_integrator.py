@@ -79,8 +79,13 @@ ARRAY_MAP = [
 ]
 BOTTOM = {f"G{k}": f"bin{k}" for k in range(6)} | {"CR": "bref", "CT": "btrim", "CG": "bgain", "CO": "vout"}
 LANE_ORDER = ("btrim", "bgain", "bref", "bin0", "bin1", "bin2", "bin3", "bin4", "bin5")
-LANE_OFFSETS = (-1.25, 1.25, -3.75, 3.75)
+LANE_OFFSETS = (-2.5, 2.5, -5.0, 5.0)
 PITCH = 18.0
+CENTRE_GAP = 2.0
+SHIELD_HALF = 1.2
+RING_INSET = 3.0
+TRIM_CUTBACK = 3.0
+TRIM_REACH = 0.5
 
 #-------------------------------------------------------------------------------
 # Layers and rules
@@ -221,11 +226,11 @@ def switch_rows():
         nmos.append((f"XSN{group}", bottom, "p2d", "vrefn", *split(GROUP_SINGLE_N * units)))
         pmos.append((f"XSS{group}P", "vin", f"s{group}b", source, *split(GROUP_TG_P * units)))
         pmos.append((f"XSI{group}P", source, "p1db", bottom, *split(GROUP_TG_P * units)))
+    for name, kind, drain, gate, source, width in SINGLES:
+        (nmos if kind == "n" else pmos).append((name, drain, gate, source, *split(width)))
     for name, a, b, enable, enable_bar, width_n, width_p in GATES:
         nmos.append((name + "N", a, enable, b, *split(width_n)))
         pmos.append((name + "P", a, enable_bar, b, *split(width_p)))
-    for name, kind, drain, gate, source, width in SINGLES:
-        (nmos if kind == "n" else pmos).append((name, drain, gate, source, *split(width)))
     return nmos, pmos
 
 
@@ -238,6 +243,13 @@ def row_lists():
 
 
 ROW_ORDER = ("nsw", "psw", "pota", "nota")
+PLATES = {"bin0", "bin1", "bin2", "bin3", "bin4", "bin5", "bref", "btrim", "bgain"}
+# T and VG take the tracks next to the devices, and the switches that carry
+# them sit right of every bottom-plate switch. Their drops then cross no
+# bottom-plate track, which would add to a group's charge. A supply track
+# across the whole channel lies between them and every other track.
+LOW_TRACKS = ("top", "vg")
+SHIELD_TRACKS = ("vss", "vdda")
 ROW_X = 2.0
 SLOT_GAP = 0.6
 TAP_HEIGHT = {"n": 0.8, "p": 1.0}
@@ -280,7 +292,11 @@ def draw_rows(base):
 
         channels[index] = {"drops": drops, "bottom": row_top + 0.4}
         y = row_top + 0.4
-        channels[index]["nets"] = sorted({net for net, _, _ in drops}) + (spare if index == 0 else [])
+        nets = sorted({net for net, _, _ in drops}) + (spare if index == 0 else [])
+        low = [net for net in LOW_TRACKS if net in nets]
+        shield = [net for net in SHIELD_TRACKS if net in nets][:1]
+        channels[index]["nets"] = low + shield + [net for net in nets if net not in low + shield]
+        channels[index]["shield"] = shield[0]
         height = 0.5 + len(channels[index]["nets"]) * TRACK_PITCH + 0.3
         channels[index]["top"] = y + height
         y += height + 0.6
@@ -302,10 +318,12 @@ def draw_channels(channels, entries):
     for net, x, upper in entries:
         by_net.setdefault(net, []).append((x, upper))
     for net, places in by_net.items():
-        lowest = max(present.get(net, [0]))
+        lowest = min(present.get(net, [0])) if net in PLATES else max(present.get(net, [0]))
         verticals += [(net, x, 0, lowest if k == 0 else 0, upper) for k, (x, upper) in enumerate(places)]
+    # Bottom-plate lanes stop at channel 1 and reach the PMOS row through the
+    # bus, so they never pass the T and VG tracks.
     for net, found in sorted(present.items()):
-        if net not in by_net and len(found) > 1:
+        if (net not in by_net or net in PLATES) and len(found) > 1:
             verticals.append((net, -1.0 - bus * 0.8, min(found), max(found), None))
             bus += 1
     stubs = {}
@@ -320,10 +338,14 @@ def draw_channels(channels, entries):
         channel = channels[index]
         for k, net in enumerate(channel["nets"]):
             track_y[index, net] = channel["bottom"] + 0.5 + k * TRACK_PITCH
+        spans = {}
         for net in channel["nets"]:
             xs = [x for n, x, _ in channel["drops"] if n == net]
             xs += [x for n, x, high, low, _ in verticals if n == net and high <= index <= low]
             xs += [stubs[net]] if index == 0 and net in stubs else []
+            spans[net] = xs
+        spans[channel["shield"]] += [x for xs in spans.values() for x in xs]
+        for net, xs in spans.items():
             horizontal("Metal4", track_y[index, net], min(xs) - 0.3, max(xs) + 0.3, TRACK_WIDTH)
         for net, x, y in channel["drops"]:
             vertical("Metal3", x, y - 0.2, track_y[index, net] + 0.2, DROP_WIDTH)
@@ -358,8 +380,13 @@ def draw_array(y0):
         for c, kind in enumerate(line.split()):
             kinds[r + 1][c + 1] = kind
 
+    middle = (columns - 1) // 2
+
+    # The integrating capacitor's column stands apart, so VG couples little to
+    # the units beside it.
     def centre(i, j):
-        return j * PITCH + PITCH / 2, y0 + i * PITCH + PITCH / 2
+        shift = CENTRE_GAP * ((j > middle) - (j < middle) + 1)
+        return j * PITCH + PITCH / 2 + shift, y0 + i * PITCH + PITCH / 2
 
     # lanes under each column
     lanes, entries, reach = {}, [], {}
@@ -381,6 +408,8 @@ def draw_array(y0):
             pcell("cmim", x - side / 2, y - side / 2, w=um(side), l=um(side))
             if kind == "DM":
                 continue
+            if side == SMALL_SIDE:
+                trim_surround(kinds, i, j, x, y)
             lane = lanes[j][BOTTOM[kind]]
             step = 1.5 if side == SMALL_SIDE else 2.0
             for k in (-1, 0, 1):
@@ -390,45 +419,67 @@ def draw_array(y0):
                 for k in ((0,) if side == SMALL_SIDE else (-2.5, 2.5)):
                     cut("TopVia2", x, y + k)
 
+    # Every row gap gets a Metal4 shield on VSS, and the lanes pass under it on
+    # Metal3. Through an open gap the T plates coupled about 0.03 fF to each
+    # lane, so a group's share grew with its lane length per unit.
+    gaps = [y0 + k * PITCH for k in range(1, rows - 1)]
+    left, _ = centre(0, 0)
+    right, _ = centre(0, columns - 1)
+    for gap in gaps:
+        horizontal("Metal4", gap, left - 0.5, right + 0.5, 2 * SHIELD_HALF)
+        cut("Via4", left, gap)
+        cut("Via4", right, gap)
+
     for (j, lane), high in reach.items():
-        vertical("Metal4", lane, y0 - 0.8, high, 1.0)
+        crossed = [gap for gap in gaps if gap < high]
+        ends = [y0 - 0.8] + [gap + d for gap in crossed for d in (-SHIELD_HALF - 0.4, SHIELD_HALF + 0.4)] + [high]
+        for low_end, high_end in zip(ends[::2], ends[1::2]):
+            vertical("Metal4", lane, low_end, high_end, 1.0)
+        for gap in crossed:
+            vertical("Metal3", lane, gap - SHIELD_HALF - 0.85, gap + SHIELD_HALF + 0.85, 0.5)
+            cut("Via3", lane, gap - SHIELD_HALF - 0.65)
+            cut("Via3", lane, gap + SHIELD_HALF + 0.65)
         cut("Via4", lane, y0 - 0.6)
         net = next(net for net, at in lanes[j].items() if at == lane)
         entries.append((net, lane, y0 - 0.4))
 
-    # top plate T, symmetric about the centre column
-    middle = (columns - 1) // 2
-    legs = (middle - 1, middle + 1)
-    _, low = centre(1, 0)
+    # top plate T, mirrored about the centre column
+    # A ring over the inner half of the dummy ring joins the columns. It gives
+    # the outer units the T coupling that their dummy neighbours lack, and the
+    # dummy plates below shield the lanes from it. Only the right leg drops to
+    # Metal5, far from every lane; the left leg mirrors it.
     _, high = centre(rows - 2, 0)
+    _, ceiling = centre(rows - 1, middle)
+    floor = centre(0, 0)[1] + RING_INSET
+    roof = ceiling - RING_INSET
     for j in range(1, columns - 1):
-        if j == middle:
-            continue
-        x, _ = centre(0, j)
-        vertical("TopMetal2", x, (y0 - 3.0) if j in legs else low - 3.5, high + 3.5, 4.0)
-    first, _ = centre(0, 1)
-    last, _ = centre(0, columns - 2)
-    horizontal("TopMetal2", y0 + (rows // 2) * PITCH, first - 2.0, last + 2.0, 4.0)
-    # The drops sit between columns, away from the bottom-plate lanes, so T
-    # couples alike to every group.
-    for j in legs:
-        x, _ = centre(0, j)
-        beside = x + (PITCH / 2 if j < middle else -PITCH / 2)
-        horizontal("TopMetal2", y0 - 2.0, min(x, beside) - 1.0, max(x, beside) + 1.0, 2.0)
-        entries.insert(0, ("top", beside, y0 - 3.4))
-        drop_to_metal5(beside, y0)
+        if j != middle:
+            x, _ = centre(0, j)
+            vertical("TopMetal2", x, floor, roof, 2.0)
+    horizontal("TopMetal2", floor, left - 4.0, right + 4.0, 4.0)
+    x, _ = centre(0, middle)
+    horizontal("TopMetal2", roof, left + RING_INSET - 1.0, x - 12.0, 2.0)
+    horizontal("TopMetal2", roof, x + 12.0, right - RING_INSET + 1.0, 2.0)
+    for side in (left + RING_INSET, right - RING_INSET):
+        vertical("TopMetal2", side, floor, roof + 1.0, 2.0)
+    for leg in (left - 3.0, right + 3.0):
+        vertical("TopMetal2", leg, y0 - 3.0, floor, 2.0)
+    drop_to_metal5(right + 3.0, y0)
+    entries.insert(0, ("top", right + 3.0, y0 - 3.4))
 
     # integrating capacitor top plate
-    x, _ = centre(0, middle)
+    # VG leaves over the top dummy row, outside the T ring, and down the right edge.
     for i in range(1, rows - 2):
         _, y = centre(i, middle)
         vertical("TopMetal1", x, y, y + PITCH, 4.0)
-    _, y = centre(1, middle)
-    for k in (0.0, -3.0):
-        cut("TopVia2", x - 4.0, y + k)
-    vertical("TopMetal2", x - 4.0, y0 - 3.0, y + 1.0, 2.0)
-    drop_to_metal5(x - 4.0, y0)
-    entries.insert(0, ("vg", x - 4.0, y0 - 3.4))
+    _, y = centre(rows - 2, middle)
+    for k in (2.5, 5.5):
+        cut("TopVia2", x, y + k)
+    vertical("TopMetal2", x, y + 1.5, ceiling + 3.0, 2.0)
+    horizontal("TopMetal2", ceiling + 2.0, x - 1.0, right + 9.0, 2.0)
+    vertical("TopMetal2", right + 8.0, y0 - 3.0, ceiling + 3.0, 2.0)
+    drop_to_metal5(right + 8.0, y0)
+    entries.insert(0, ("vg", right + 8.0, y0 - 3.4))
 
     # dummy ring tied to ground
     ring = [(i, j) for i in range(rows) for j in range(columns) if kinds[i][j] == "DM"]
@@ -449,6 +500,35 @@ def draw_array(y0):
     entries.insert(0, ("vss", x - 5.0, y0 - 0.4))
     vertical("Metal5", x - 5.0, y0 - 0.6, y0 + 1.5, 0.3)
     return entries
+
+
+def trim_surround(kinds, i, j, x, y):
+    """Shield and T bars around a trim unit, so its slot looks like a unit."""
+    outer, inner = UNIT_SIDE / 2 + 0.6, SMALL_SIDE / 2 + 1.2
+    box("Metal5", x - outer, y - outer, x + outer, y - inner)
+    box("Metal5", x - outer, y + inner, x + outer, y + outer)
+    box("Metal5", x - outer, y - inner, x - inner, y + inner)
+    box("Metal5", x + inner, y - inner, x + outer, y + inner)
+    for dy in (-8.0, 8.0):
+        for dx in (-7.0, 0.0, 7.0):
+            cut("Via4", x + dx, y + dy)
+
+    # The side that faces G2 stays open and the side bars stop short of it,
+    # and the bars that face G0 and G1 reach further. Both values were set on
+    # the extracted coupling of each group to T.
+    edge, hole = UNIT_SIDE / 2 - 0.155, SMALL_SIDE / 2 - 0.155 + 1.68
+    below, above = kinds[i - 1][j], kinds[i + 1][j]
+    low_end = y - edge + (TRIM_CUTBACK if below == "G2" else 0.0)
+    high_end = y + edge - (TRIM_CUTBACK if above == "G2" else 0.0)
+    for step in (-1, 1):
+        beside = kinds[i][j + step]
+        if beside != "G2":
+            reach = TRIM_REACH if beside in ("G0", "G1") else 0.0
+            box("TopMetal1", x + step * hole, low_end, x + step * (edge + reach), high_end)
+    for step, neighbour in ((-1, below), (1, above)):
+        if neighbour != "G2":
+            box("TopMetal1", x - edge, y + step * hole, x + edge, y + step * edge)
+            cut("TopVia2", x, y + step * (edge + hole) / 2)
 
 
 def drop_to_metal5(x, y0):

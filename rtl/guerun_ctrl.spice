@@ -7,7 +7,7 @@
 .subckt guerun_ctrl clk rst_n start range0 range1 range2 range3
 + trim_os0 trim_os1 trim_os2 trim_os3 trim_os4 trim_os5 trim_os6 trim_os7 trim_os8
 + trim_cr0 trim_cr1 trim_cr2 trim_cr3 trim_cr4 trim_cr5 trim_cr6 atb_en decd
-+ run rst ref_en os_en os_neg cr_en cr_neg sel0 sel1 sel2 sel3 sel4 sel5 atb
++ run rst ref_on trim_sel os_neg gain_sel cr_neg sel0 sel1 sel2 sel3 sel4 sel5 atb
 + code0 code1 code2 code3 code4 code5 code6 code7 done busy vddd vss
 + params: image="$ROOT/build/rtl/guerun_ctrl"
 
@@ -48,15 +48,15 @@ actrl [d_clk d_rst_n d_start d_decd d_range3 d_range2 d_range1 d_range0
 +      d_trim_os8 d_trim_os7 d_trim_os6 d_trim_os5 d_trim_os4 d_trim_os3 d_trim_os2
 +      d_trim_os1 d_trim_os0 d_trim_cr6 d_trim_cr5 d_trim_cr4 d_trim_cr3 d_trim_cr2
 +      d_trim_cr1 d_trim_cr0 d_atb_en]
-+     [d_run d_rst d_ref_en d_os_en d_os_neg d_cr_en d_cr_neg
++     [d_run d_rst d_ref_on d_trim_sel d_os_neg d_gain_sel d_cr_neg
 +      d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_atb
 +      d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_done d_busy]
 +     ctrl_sim
 
-aout [d_run d_rst d_ref_en d_os_en d_os_neg d_cr_en d_cr_neg
+aout [d_run d_rst d_ref_on d_trim_sel d_os_neg d_gain_sel d_cr_neg
 +     d_sel0 d_sel1 d_sel2 d_sel3 d_sel4 d_sel5 d_atb
 +     d_code0 d_code1 d_code2 d_code3 d_code4 d_code5 d_code6 d_code7 d_done d_busy]
-+    [o_run o_rst o_ref_en o_os_en o_os_neg o_cr_en o_cr_neg
++    [o_run o_rst o_ref_on o_trim_sel o_os_neg o_gain_sel o_cr_neg
 +     o_sel0 o_sel1 o_sel2 o_sel3 o_sel4 o_sel5 o_atb
 +     o_code0 o_code1 o_code2 o_code3 o_code4 o_code5 o_code6 o_code7 o_done o_busy]
 +    ctrl_out
@@ -65,28 +65,28 @@ aout [d_run d_rst d_ref_en d_os_en d_os_neg d_cr_en d_cr_neg
 * Output drive
 *-------------------------------------------------------------------------------
 * 2 kOhm in series stands for the output resistance of sg13g2_buf_1.
-rrun    o_run    run    2k
-rrst    o_rst    rst    2k
-rref_en o_ref_en ref_en 2k
-ros_en  o_os_en  os_en  2k
-ros_neg o_os_neg os_neg 2k
-rcr_en  o_cr_en  cr_en  2k
-rcr_neg o_cr_neg cr_neg 2k
-rsel0   o_sel0   sel0   2k
-rsel1   o_sel1   sel1   2k
-rsel2   o_sel2   sel2   2k
-rsel3   o_sel3   sel3   2k
-rsel4   o_sel4   sel4   2k
-rsel5   o_sel5   sel5   2k
-ratb    o_atb    atb    2k
-rcode0  o_code0  code0  2k
-rcode1  o_code1  code1  2k
-rcode2  o_code2  code2  2k
-rcode3  o_code3  code3  2k
-rcode4  o_code4  code4  2k
-rcode5  o_code5  code5  2k
-rcode6  o_code6  code6  2k
-rcode7  o_code7  code7  2k
-rdone   o_done   done   2k
-rbusy   o_busy   busy   2k
+rrun      o_run      run      2k
+rrst      o_rst      rst      2k
+rref_on   o_ref_on   ref_on   2k
+rtrim_sel o_trim_sel trim_sel 2k
+ros_neg   o_os_neg   os_neg   2k
+rgain_sel o_gain_sel gain_sel 2k
+rcr_neg   o_cr_neg   cr_neg   2k
+rsel0     o_sel0     sel0     2k
+rsel1     o_sel1     sel1     2k
+rsel2     o_sel2     sel2     2k
+rsel3     o_sel3     sel3     2k
+rsel4     o_sel4     sel4     2k
+rsel5     o_sel5     sel5     2k
+ratb      o_atb      atb      2k
+rcode0    o_code0    code0    2k
+rcode1    o_code1    code1    2k
+rcode2    o_code2    code2    2k
+rcode3    o_code3    code3    2k
+rcode4    o_code4    code4    2k
+rcode5    o_code5    code5    2k
+rcode6    o_code6    code6    2k
+rcode7    o_code7    code7    2k
+rdone     o_done     done     2k
+rbusy     o_busy     busy     2k
 .ends guerun_ctrl

@@ -13,10 +13,10 @@ module guerun_ctrl (
     input  logic       atb_en,
     output logic       run,
     output logic       rst,
-    output logic       ref_en,
-    output logic       os_en,
+    output logic       ref_on,
+    output logic       trim_sel,
     output logic       os_neg,
-    output logic       cr_en,
+    output logic       gain_sel,
     output logic       cr_neg,
     output logic [5:0] sel,
     output logic       atb,
@@ -54,15 +54,36 @@ module guerun_ctrl (
   end
 
   // ---------------------------------------------------------------------------
-  // Decision register
+  // Decision register and phase 2 plate controls
   // ---------------------------------------------------------------------------
   // The comparator is strobed at the clk rise and settles within 50 ns, so the
-  // decision is taken at the fall, half a cycle later.
+  // decision is taken at the fall, half a cycle later. The plate controls are
+  // launched at the same fall. They then change a whole non-overlap gap before
+  // p2d rises and long after the p2d of the cycle before has fallen, so the
+  // phase generator uses them without a latch.
   logic decision;
+  logic ref_en;
+  logic os_en;
+  logic cr_en;
+  logic trim_on;
+  logic gain_on;
 
   always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n) decision <= 1'b0;
-    else        decision <= decd;
+    if (!rst_n) begin
+      decision <= 1'b0;
+      ref_on   <= 1'b0;
+      trim_on  <= 1'b0;
+      gain_on  <= 1'b0;
+    end else begin
+      decision <= decd;
+      ref_on   <= ref_en & decd;
+      trim_on  <= os_en;
+      gain_on  <= cr_en & ref_en & decd;
+    end
+
+  // C_T and C_G move against their sign pins
+  assign trim_sel = ~(trim_on ^ os_neg);
+  assign gain_sel = gain_on ^ cr_neg;
 
   // ---------------------------------------------------------------------------
   // Cycle sequence

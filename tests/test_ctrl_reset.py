@@ -92,6 +92,12 @@ def test_code_counts_decisions_after_cycle_zero(trace):
         assert code == sum(decisions[1:])
 
 
+def test_plate_controls_follow_cycle(trace):
+    plates = records(trace, "plate")
+    assert len(plates) >= 2 * CYCLES
+    assert all(expected == launched for expected, launched in plates)
+
+
 def test_offset_dither_matches_model(trace):
     for conversion in conversions(trace)[:2]:
         assert [bool(cycle[2]) for cycle in conversion] == os_pattern(TRIM_OS & 0xFF)

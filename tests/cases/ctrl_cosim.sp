@@ -45,7 +45,7 @@ vatb atb_en   0 {vddd}
 xctrl clk rst_n start range0 range1 range2 range3
 +     trim_os0 trim_os1 trim_os2 trim_os3 trim_os4 trim_os5 trim_os6 trim_os7 trim_os8
 +     trim_cr0 trim_cr1 trim_cr2 trim_cr3 trim_cr4 trim_cr5 trim_cr6 atb_en decd
-+     run rst ref_en os_en os_neg cr_en cr_neg sel0 sel1 sel2 sel3 sel4 sel5 atb
++     run rst ref_on trim_sel os_neg gain_sel cr_neg sel0 sel1 sel2 sel3 sel4 sel5 atb
 +     code0 code1 code2 code3 code4 code5 code6 code7 done busy vddd 0
 +     guerun_ctrl image="build/rtl/guerun_ctrl"
 
@@ -55,7 +55,7 @@ xctrl clk rst_n start range0 range1 range2 range3
 * The step is held at 10 ns so that integrating a pin gives its high time.
 .control
 set num_threads=1
-save run rst done busy os_en cr_en os_neg cr_neg atb
+save run rst done busy trim_sel gain_sel os_neg cr_neg atb
 + sel0 sel1 sel2 sel3 sel4 sel5 code0 code1 code2 code3 code4 code5 code6 code7
 tran 10n 520u 0 10n
 
@@ -101,17 +101,19 @@ echo sel = $&sel, expected 23
 let failures = failures + (sel ne 23) + (os_neg_level lt 0.6) + (cr_neg_level gt 0.6)
 let failures = failures + (atb_level lt 0.6)
 
-* dither counts, 3 of 256 for os_en and 9 of 64 reference cycles for cr_en
-let os_high = v(os_en) gt 0.6
-let cr_high = v(cr_en) gt 0.6
-meas tran os_time_1 integ os_high from=2u   to=258u
-meas tran os_time_2 integ os_high from=258u to=514u
-meas tran cr_time_1 integ cr_high from=2u   to=258u
+* dither counts, 3 of 256 for C_T and 9 of 64 reference cycles for C_G
+* The plate controls are launched on the clk fall, half a cycle into each cycle.
+* With os_neg high and cr_neg low both selects are high in an active cycle.
+let os_high = v(trim_sel) gt 0.6
+let cr_high = v(gain_sel) gt 0.6
+meas tran os_time_1 integ os_high from=2.5u   to=258.5u
+meas tran os_time_2 integ os_high from=258.5u to=514.5u
+meas tran cr_time_1 integ cr_high from=2.5u   to=258.5u
 let os_cycles_1 = floor(os_time_1 / 1u + 0.5)
 let os_cycles_2 = floor(os_time_2 / 1u + 0.5)
 let cr_cycles_1 = floor(cr_time_1 / 1u + 0.5)
-echo os_en cycles = $&os_cycles_1 and $&os_cycles_2, expected 3
-echo cr_en cycles = $&cr_cycles_1, expected 35
+echo trim_sel cycles = $&os_cycles_1 and $&os_cycles_2, expected 3
+echo gain_sel cycles = $&cr_cycles_1, expected 35
 let failures = failures + (os_cycles_1 ne 3) + (os_cycles_2 ne 3) + (cr_cycles_1 ne 35)
 
 echo failures = $&failures

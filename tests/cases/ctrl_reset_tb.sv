@@ -13,7 +13,7 @@ module ctrl_reset_tb;
   logic [6:0] trim_cr = 7'h55;
   logic       atb_en = 1'b1;
 
-  logic       run, rst, ref_en, os_en, os_neg, cr_en, cr_neg, atb, done, busy;
+  logic       run, rst, ref_on, trim_sel, os_neg, gain_sel, cr_neg, atb, done, busy;
   logic [5:0] sel;
   logic [7:0] code;
 
@@ -29,7 +29,7 @@ module ctrl_reset_tb;
 
   logic [29:0] outputs;
 
-  assign outputs = {run, rst, ref_en, os_en, os_neg, cr_en, cr_neg, sel, atb, code, done, busy};
+  assign outputs = {run, rst, ref_on, trim_sel, os_neg, gain_sel, cr_neg, sel, atb, code, done, busy};
 
   // A reduction over any x or z bit gives x.
   always @(clk)
@@ -53,7 +53,16 @@ module ctrl_reset_tb;
   // ---------------------------------------------------------------------------
   always @(negedge clk)
     if (armed && run)
-      $display("cycle %0d %0d %0d %0d %0d %0d", rst, ref_en, os_en, cr_en, decd, busy);
+      $display("cycle %0d %0d %0d %0d %0d %0d", rst, dut.ref_en, dut.os_en, dut.cr_en, decd, busy);
+
+  // plate controls launched on this fall, against the cycle's enables and decision
+  logic [2:0] plate;
+
+  always @(negedge clk)
+    if (armed && run) begin
+      plate = {dut.ref_en & decd, ~(dut.os_en ^ os_neg), (dut.cr_en & dut.ref_en & decd) ^ cr_neg};
+      #1 $display("plate %0d %0d", plate, {ref_on, trim_sel, gain_sel});
+    end
 
   always @(posedge clk)
     if (armed) begin
@@ -67,7 +76,7 @@ module ctrl_reset_tb;
     #100  rst_n = 1'b1;
 
     @(negedge clk);
-    $display("idle %0d %0d %0d %0d %0d %0d %0d", run, rst, ref_en, os_en, cr_en, done, busy);
+    $display("idle %0d %0d %0d %0d %0d %0d %0d", run, rst, dut.ref_en, dut.os_en, dut.cr_en, done, busy);
     $display("static %0d %0d %0d", os_neg, cr_neg, atb);
     for (int code_in = 0; code_in < 16; code_in++) begin
       range = code_in[3:0];
@@ -88,7 +97,7 @@ module ctrl_reset_tb;
     repeat (40) @(posedge clk);
     start = 1'b0;
     #200 rst_n = 1'b0;
-    #1   $display("reset %0d %0d %0d %0d %0d %0d %0d %0d", run, rst, ref_en, os_en, cr_en, done, busy, code);
+    #1   $display("reset %0d %0d %0d %0d %0d %0d %0d %0d", run, rst, dut.ref_en, dut.os_en, dut.cr_en, done, busy, code);
     #100 rst_n = 1'b1;
     repeat (3) @(posedge clk);
 

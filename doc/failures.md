@@ -181,14 +181,16 @@ settling bench at slow read 222.0 ns on both netlists.
 
 On the extracted core the 30 samples of the gain bench read a mean of -0.084 % on range 8 and
 -0.076 % on range 7 against the schematic's 0.006 %, again growing with the number of units.
-The extracted netlist gives each unit's bottom-plate net 1.78 to 1.86 fF to T for G0 to G2 but
+The extracted netlist gave each unit's bottom-plate net 1.78 to 1.86 fF to T for G0 to G2 but
 1.61 fF for G4 and 1.56 fF for G5, and 0.18 to 0.26 fF to VG for G0 and G1 against 0.02 fF for
-G5, because the lanes of the small groups run next to the T bus and the VG stub at the centre of
-the array. Both couplings add to the charge of a group, so the small groups that form range 0
-weigh about 0.1 % more a unit than range 8. The gain rows are still met, with range 8's bound at
--0.186 % against 0.2 %. The fix is in the layout: equal lane coupling for every group, by
-routing the lanes of G0 to G3 away from the T bus and the VG stub or by giving G4 and G5
-matching coupling.
+G5, because the lanes of the small groups ran next to a T strap across the middle of the array
+and the VG stub at its centre. Both couplings add to the charge of a group, so the small groups
+that form range 0 weighed about 0.1 % more a unit than range 8. With seed 1 the bounds of ranges
+5 to 8 reached -0.236 %, outside the 0.2 % limit. T is now joined by a ring over the dummy units
+and drops at the right edge, VG leaves over the top dummy row, every row gap holds a Metal4
+shield on VSS, and the C_T and C_G slots are framed to look like a unit. Every group then couples
+1.449 to 1.473 fF a unit to T and at most 0.021 fF to VG, and the same bench reads means of
+-0.020 % to +0.006 % with the widest bound at -0.126 % (layout note, section 4).
 
 ## 23 Integrator below the OTA's half-gain level after trim
 
@@ -199,3 +201,10 @@ V_step/16 to an excursion that already spans about one V_step below VCM, and the
 half-gain swing is only 1.73 V wide at slow. The trimmed code error still reads +0.04 LSB
 there. The fix needs a wider output swing of the OTA, such as lower overdrive in its output
 cascodes, and it is open.
+
+## 24 Gain trim track beside VG
+
+While the lanes were reworked, the C_G track in the switch channels ran 40 um beside the VG
+track with no track between them and coupled 0.97 fF to VG, where the earlier layout read
+0.057 fF. A VSS or VDDA track across the whole channel now follows the T and VG tracks as a
+shield, and the coupling reads 0.002 fF (extracted core).
