@@ -5,10 +5,14 @@
 """Run each block's shortest bench where supply and corner are crossed.
 
 The logic supply comes from the corner itself, so only VDDA is set with --at.
-The verdicts are signoff's own row lines, printed as signoff gives them.
+The verdicts are signoff's own row lines, printed as signoff gives them. signoff
+sets the resistor and capacitor corners with the process corner, so for the
+passive crossings each deck that signoff wrote is run again by hand with those
+two header lines swapped. Those runs print figures only, with no verdict.
 """
 
 import argparse
+import os
 import re
 import subprocess
 import sys
@@ -25,6 +29,14 @@ CROSSINGS = [
     ("slow_high", "slow", 3.6, "ss, -40 C, VDDA 3.6 V, VDDD 1.08 V"),
     ("fast_low",  "fast", 3.0, "ff, 85 C, VDDA 3.0 V, VDDD 1.32 V"),
 ]
+
+# process corner against the opposite resistor and capacitor corners
+PASSIVE_CROSSINGS = [
+    ("slow_bcs", "slow", 3.0, "ss, -40 C, VDDA 3.0 V, VDDD 1.08 V, res and cap bcs", "bcs"),
+    ("fast_wcs", "fast", 3.6, "ff, 85 C, VDDA 3.6 V, VDDD 1.32 V, res and cap wcs", "wcs"),
+]
+PASSIVE_LINE = re.compile(r"^(\.lib\s+\S+/corner(RES|CAP)\.lib\s+)(res|cap)_\w+\s*$", re.MULTILINE)
+MEASURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 
 # gr_clockgen stays last, so that its netlist is read as late as possible
 BENCHES = [
@@ -54,6 +66,28 @@ def run(bench, crossing, corner, vdd, out):
                "--out", str(folder), "-j", "1"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     return " ".join(command), result.returncode, result.stdout + result.stderr
+
+
+def rerun_passives(bench, crossing, corner, vdd, passive, out):
+    """signoff's deck for the corner, run again with the passives swapped."""
+    command, code, text = run(bench, crossing, corner, vdd, out)
+    folder = Path(out) / f"{crossing}_{bench}"
+    decks = sorted((folder / "spec" / bench).glob("*/run.sp"))
+    if code != 0 or len(decks) != 1:
+        return command, code or 1, f"signoff run gave {len(decks)} decks\n{text}", {}
+    deck = decks[0]
+    header, swaps = PASSIVE_LINE.subn(lambda m: f"{m.group(1)}{m.group(3)}_{passive}", deck.read_text())
+    if swaps != 2:
+        return command, 1, f"{swaps} of 2 passive corner lines found in {deck}", {}
+    crossed = deck.with_name("crossed.sp")
+    crossed.write_text(header)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder / "spice"))
+    result = subprocess.run(["ngspice", "-b", crossed.name], cwd=deck.parent, env=environment,
+                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    deck.with_name("crossed.log").write_text(log)
+    figures = {name: float(value) for name, value in MEASURE.findall(log)}
+    return f"{command}, then ngspice -b {crossed}", result.returncode, log, figures
 
 
 #-------------------------------------------------------------------------------
@@ -103,8 +137,29 @@ def main():
         for line in verdicts:
             print(f"  {line}")
 
+    passive_results = {}
+    with ThreadPoolExecutor(max_workers=options.jobs) as pool:
+        jobs = {(bench, name): pool.submit(rerun_passives, bench, name, corner, vdd, passive, options.out)
+                for cell, bench in benches for name, corner, vdd, _, passive in PASSIVE_CROSSINGS}
+        for key, job in jobs.items():
+            passive_results[key] = job.result()
+
+    for name, corner, vdd, words, _ in PASSIVE_CROSSINGS:
+        print(f"\n## Passive crossing {name} ({words}), figures only\n")
+        print("| block | netlist | figure | value |")
+        print("|---|---|---|---|")
+        for cell, bench in benches:
+            command, code, text, figures = passive_results[(bench, name)]
+            if code != 0 or not figures or "too small" in text:
+                failures += 1
+                print(f"| {cell} | {versions[cell][:10]} | {bench} run failed | exit {code} |")
+            for figure, value in figures.items():
+                print(f"| {cell} | {versions[cell][:10]} | {figure} | {value:.5g} |")
+
     print("\nCommands:")
     for (bench, name), (corner, vdd, command, code, _) in results.items():
+        print(f"  {command}   (exit {code})")
+    for (bench, name), (command, code, _, _) in passive_results.items():
         print(f"  {command}   (exit {code})")
     print(f"\n{failures} run(s) or row(s) failed, missed or not measured")
     return 1 if failures else 0

@@ -99,6 +99,28 @@ CWGL   vgl 0 40f
 CWOL   outl 0 60f
 CCMPL  outl 0 60f
 
+*-------------------------------------------------------------------------------
+* Loop gain in phase 1, broken at the OTA input
+*-------------------------------------------------------------------------------
+* In phase 1 VG sees C_O alone, with both top-plate switches of T open on its
+* side, so the feedback factor is near 1 and the OTA drives only its own load.
+XOTA1  inm1 vcm out1 nbias ncasc pbias pcasc vdda 0 gr_integrator_ota
+LBRK1  vg1 inm1 1e6
+CBRK1  inm1 stim1 1
+VSTIM1 stim1 0 dc 0 ac 1
+RDC1   out1 vg1 100meg
+XCO10  vg1 out1 cap_cmim w=15.22u l=15.22u
+XCO11  vg1 out1 cap_cmim w=15.22u l=15.22u
+XCO12  vg1 out1 cap_cmim w=15.22u l=15.22u
+XCO13  vg1 out1 cap_cmim w=15.22u l=15.22u
+XCO14  vg1 out1 cap_cmim w=15.22u l=15.22u
+XCO15  vg1 out1 cap_cmim w=15.22u l=15.22u
+XSW1   vcm vg1 lo hi vdda 0 gr_integrator_tg wn=8u wp=16u   $ T side held at VCM
+XRST1  vg1 out1 lo hi vdda 0 gr_integrator_tg wn=2u wp=4u   $ reset switch, open
+CWG1   vg1 0 40f
+CWO1   out1 0 60f
+CCMP1  out1 0 60f
+
 .control
 set num_threads=1
 tran 0.5n 3100n
@@ -133,6 +155,13 @@ meas ac unity_hz when loop_db=0
 meas ac phase_at_unity find loop_deg when loop_db=0
 let pm_deg = 180 + phase_at_unity
 print pm_deg unity_hz loop_dc_db
+let loop1_db = db(v(vg1)/v(inm1))
+let loop1_deg = 180/pi*cph(-v(vg1)/v(inm1))
+meas ac loop1_dc_db find loop1_db at=1k
+meas ac unity1_hz when loop1_db=0
+meas ac phase1_at_unity find loop1_deg when loop1_db=0
+let pm1_deg = 180 + phase1_at_unity
+print pm1_deg unity1_hz loop1_dc_db
 quit
 .endc
 .end

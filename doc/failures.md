@@ -208,3 +208,31 @@ While the lanes were reworked, the C_G track in the switch channels ran 40 um be
 track with no track between them and coupled 0.97 fF to VG, where the earlier layout read
 0.057 fF. A VSS or VDDA track across the whole channel now follows the T and VG tracks as a
 shield, and the coupling reads 0.002 fF (extracted core).
+
+## 25 Delay ramps stopped runs with a looser tolerance
+
+With reltol 1e-3, or with a step cap above 2 ns, every whole conversion stopped on "timestep
+too small" 15 to 25 ns after a clk edge, where p1e or p2e leaves its delay ramp. Each time the
+ramp had been crossed in steps of 2 to 5 ns, and the next step that reached the driver's edge
+failed. The stop stayed with the controller replaced by sources, with 10 pF on VREFP, with
+rshunt, gmin, abstol, vntol, chgtol or itl4 changed, with the held latches gone and with the
+q2 stack reordered. A 2 ns cap removed it for 20 cycles and a 3 ns cap did not. The conversion
+deck now holds a source of no signal, VHINT, whose corners every 4 ns from 8 to 44 ns after
+each clk edge are breakpoints, so the step starts small ahead of each phase edge and can grow
+to 20 ns between edges. A first version with a corner on the clk rise stopped at 63 us on that
+rise. reltol 2e-3 still stopped at 1.25 us. With reltol 1e-3 the 20-cycle run took 30,862
+Newton iterations against 62,950 with reltol 1e-4 on the same deck, and moved the integrator
+by 3.9 mV (0.005 LSB). A whole conversion at typical read -0.786 LSB against -0.847 LSB with
+the earlier settings.
+
+## 26 KLU, trtol 12 and a 20 ns step cap stopped conversions at clk edges
+
+With VHINT in place and a 20 ns step cap, KLU cut the time of a 20-cycle run by 10 % and trtol
+12 cut its iterations by 8 %, but whole conversions stopped on "timestep too small" exactly on a clk rise
+or in the first 3 ns after a clk edge: at 88 us (fast) and 2.002 us (a mismatch draw) with
+KLU, and at 112 us (typical) and 167.5 us with trtol 12, also with Sparse. With Sparse the fast
+deck ran its whole conversion and the mismatch deck passed the point of its stop. With Sparse
+and trtol 7 as well, the fast conversion of a whole CI run then stopped 4 ns after the clk rise
+at 240 us, as five conversions with a 50 ns cap had stopped near a clock edge with reltol 1e-4
+(section 13). The deck therefore keeps Sparse, trtol 7 and the 5 ns cap of tstep, which costs
+18 % more iterations than the 20 ns cap (36,346 against 30,862 in 20 cycles).
