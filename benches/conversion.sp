@@ -114,19 +114,6 @@ CC6 code6 0 10f
 CC7 code7 0 10f
 
 *-------------------------------------------------------------------------------
-* Time step
-*-------------------------------------------------------------------------------
-* The phase edges that follow the delay ramps of gr_clockgen are no breakpoints,
-* and a step of more than about 2 ns that runs into one ends the run on
-* "timestep too small". VHINT carries no signal. Its corners every 4 ns from 8
-* to 44 ns after each clk edge restart the step ahead of those edges. No corner
-* may fall on a corner of VCLK, because a conversion whose hint shared the clk
-* rise stopped there.
-VHINT  hint 0 pwl(0n 0 4n 0 8n 0 12n 0 16n 0 20n 0 24n 0 28n 0 32n 0 36n 0
-+                 500n 0 504n 0 508n 0 512n 0 516n 0 520n 0 524n 0 528n 0 532n 0 536n 0 1u 0) r=0 td=1.008u
-RHINT  hint 0 1k
-
-*-------------------------------------------------------------------------------
 * Figures
 *-------------------------------------------------------------------------------
 .save v(atb) v(xdut.vout) v(xdut.vcm) v(done) v(busy) i(VDDA) i(VDDD)
@@ -165,11 +152,13 @@ RHINT  hint 0 1k
 .meas tran vcm_shift_late_mv  param='(vcm_p2_late - vcm_p1_late)*1e3'
 
 * ngspice tightens trtol to 1 once XSPICE devices are present, and trtol 7 is
-* restored here. Against reltol 1e-4, reltol 1e-3 moved the integrator by
-* 3.5 mV (0.004 LSB) after 20 cycles. trtol 12, the KLU solver and a step cap
-* of 20 ns each stopped whole conversions on "timestep too small" at a clk
-* edge, so the cap stays at tstep.
-.options xtrtol=7 reltol=1e-3
+* restored here. The header's reltol 1e-4 and the 5 ns step cap of tstep stay.
+* Looser settings cut the Newton iterations of a 20-cycle run by up to half, but
+* stopped whole conversions on "timestep too small": reltol 1e-3 at the phase
+* edges after the delay ramps and, with those edges guarded by breakpoints, in
+* the comparator's decision 4 ns after a clk rise, and a 20 ns or 50 ns step cap,
+* trtol 12 and the KLU solver at clk edges.
+.options xtrtol=7
 
 .control
 set num_threads=1
