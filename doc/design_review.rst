@@ -122,9 +122,12 @@ are in the README's results and run-time tables, each with the run that made it.
        20 cycles, and device loading took most of the time.
      - high
      - The phase generator has one driver cell for each phase, which leaves 11 transitions in
-       series after a clock edge and 171 transistors in place of 193. The extracted core's
-       parallel fingers are merged into one device each. Looser tolerances stopped runs, so
-       trtol 7 and reltol 1e-4 stay, and a conversion is still over its budget.
+       series after a clock edge, and the logic launches the phase 2 plate controls on the clk
+       fall, so no held latches remain (143 transistors in place of 193). The extracted core's
+       parallel fingers are merged into one device each. Looser tolerances, a larger step cap,
+       trtol 12 and KLU each stopped whole conversions, also with breakpoints forced ahead of
+       the phase edges, so reltol 1e-4, trtol 7 and the 5 ns cap stay, and a conversion is
+       still over its budget (open).
      - profile before and after in the README's run-time table; CI log
    * - 12
      - The benches had not passed a whole sign-off run inside CI's time limit.
@@ -139,9 +142,10 @@ are in the README's results and run-time tables, each with the run that made it.
      - The phase-1 kick into VCM left a residue on T, and the OTA rang in phase 1 with C_O alone
        as feedback. VCM's buffer was rebuilt, the OTA's PMOS cascodes were shortened and its
        mirror was lengthened, which removed the systematic term on the schematic. The drawn
-       core adds a term of its own, -0.084 % on range 8 from the coupling of the bottom-plate
-       lanes, and the rows are met with range 8's bound at -0.186 %.
-     - make gain-sweep, 200 samples at typical; gain rows in CI
+       core added a term of its own, -0.084 % on range 8 from the coupling of the bottom-plate
+       lanes to T and VG, which the layout now equalizes for every group.
+     - make gain-sweep, 200 samples at typical; gain rows in CI; phase-1 loop margin in the
+       settling bench (integrator_phase1_margin)
    * - 14
      - The trimmed bench drew no mismatch, so a reversed or dead trim_os path stayed within
        1 LSB.

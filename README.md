@@ -109,7 +109,7 @@ Every bench simulates the drawn integrator core as extracted, with its wiring ca
 with parallel fingers merged, and the other cells from their schematics with estimated wire
 loads. The logic is co-simulated in Icarus where it acts. No figure comes from the error model,
 which is not built yet. The run named CI is the whole of `.ci/run` on a clean clone of commit
-42a0977, which ran `signoff run signoff/guerun_core.toml` and then `signoff run
+cc85d35, which ran `signoff run signoff/guerun_core.toml` and then `signoff run
 signoff/guerun.toml`. signoff reports these rows as met on the schematic, because the cells
 other than the core have no layout. The runs named schematic are `signoff sim
 signoff/guerun.toml BENCH --corner CORNER` on the same cells with the core's schematic in place of
@@ -117,86 +117,103 @@ its layout. The specification's rows are listed in the following table.
 
 | row | limit | typical | slow | fast | netlist, run |
 |---|---|---|---|---|---|
-| conversion_typical, conversion_corners (LSB) | ±2 | -0.83 | -0.41 | -1.32 | extracted, CI |
+| conversion_typical, conversion_corners (LSB) | ±2 | -0.67 | -0.32 | -1.08 | extracted, CI |
 | supply_current (mA) | ≤ 0.4 | 0.216 | 0.210 | 0.225 | extracted, CI |
-| code_error_trimmed (LSB), checks at 2.5 and 252.5 LSB | ±1 | +0.08, +0.23 | +0.04, +0.18 | +0.15, +0.28 | extracted, CI |
-| gain_range1 to gain_range8, worst of mean ± 3 sigma of 30 (%) | ±0.2 | 0.100 to 0.186 | | | extracted, CI (samples at typical only) |
+| code_error_trimmed (LSB), checks at 2.5 and 252.5 LSB | ±1 | -0.10, +0.12 | -0.12, +0.10 | -0.12, +0.11 | extracted, CI |
+| gain_range1 to gain_range8, worst of mean ± 3 sigma of 30 (%) | ±0.2 | 0.092 to 0.124 | | | extracted, CI (samples at typical only) |
 | same rows on the schematic (%) | ±0.2 | 0.103 to 0.145 | | | schematic, 30 samples |
-| offset_before_trim, mean ± 3 sigma of 30 (mV, stretch) | ±10 | 11.6 | | | extracted, CI |
-| integrator_settling (ns) | ≤ 400 at slow | 201.6 | 222.0 | 183.4 | extracted, CI |
+| offset_before_trim, mean ± 3 sigma of 30 (mV, stretch) | ±10 | -10.9 | | | extracted, CI |
+| integrator_settling (ns) | ≤ 400 at slow | 214.9 | 236.8 | 194.1 | extracted, CI |
 | same row on the schematic (ns) | | 187.1 | 211.4 | 169.8 | schematic |
-| integrator_phase_margin (deg) | ≥ 60 | 91.7 | 95.5 | 89.2 | extracted, CI |
+| integrator_phase_margin (deg) | ≥ 60 | 91.4 | 95.3 | 88.9 | extracted, CI |
 | same row on the schematic (deg) | | 91.9 | 96.3 | 89.3 | schematic |
-| core_settling (ns), guerun_core | ≤ 400 at slow | | 222.0 | | extracted (Magic's netlist), CI |
+| integrator_phase1_margin (deg), project row | ≥ 45 | 53.1 | 53.7 | 53.1 | loop copy of schematic devices, CI |
+| core_settling (ns), guerun_core | ≤ 400 at slow | | 228.1 | | extracted (Magic's netlist), CI |
 | comparator_decision (ns) | ≤ 50 | 0.91 | 0.98 | 0.89 | schematic, CI |
-| clockgen_cross_nonoverlap (ns), VDDA 3.6 V | 10 to 40 | | 15.4 | | schematic, CI |
+| clockgen_cross_nonoverlap (ns), VDDA 3.6 V | 10 to 40 | | 15.3 | | schematic, CI |
 | code_error_model, inl_widest, model_agreement | | | | | not built |
 | logic_bench, logic_reset, flow rows | | | | | not built |
 
 The drawn core passed DRC with zero errors and matched its schematic in LVS, and the planted
-fault g5_unit_in_g4 was caught by LVS (CI, guerun_core). It measures 181.1 µm by 278.2 µm and
-adds 1654 fF of wiring capacitance, as the layout note details.
+fault g5_unit_in_g4 was caught by LVS (CI, guerun_core). It measures 192.3 µm by 278.2 µm and
+adds 2144 fF of wiring capacitance, as the layout note details.
 
 The conversion at mid-scale on the widest range (1.28 V) gave code 127 at typical and fast and
-128 at slow (CI). The integrator stayed between 0.99 V and 1.94 V at typical, 0.98 V and
+128 at slow (CI). The integrator stayed between 0.99 V and 1.94 V at typical, 1.05 V and
 1.85 V at slow and 1.08 V and 2.03 V at fast. VCM moved by -0.008 mV from the end of phase 1 to
-the end of phase 2 in cycle 2 and by +0.022 mV in cycle 250 at typical, and by at most 0.019 mV
+the end of phase 2 in cycle 2 and by +0.019 mV in cycle 250 at typical, and by at most 0.014 mV
 at the other corners, while its excursion over the whole conversion, phase-1 kicks included,
-was 71 to 73 mV.
+was 70 to 72 mV.
 
-The trimmed bench draws mismatch from the kit's mismatch sections with seed 2 and keeps VREFP
-2 % high. Its first two conversions found an untrimmed offset of
--7.60 LSB at typical, -5.85 LSB at slow and -9.26 LSB at fast and a gain error of -1.91 % at
-every corner, and set trim_os to 122, 94 and 149 and trim_cr to 84 (CI). The integrator of the
-two check conversions stayed between 0.520 V and 2.390 V at typical, 0.451 V and 2.325 V at slow
-and 0.598 V and 2.496 V at fast. The check at 2.5 LSB therefore goes below the OTA's half-gain
-level at every corner, by 71 mV at slow, where that level is 0.522 V (OTA swing testbench on the
+The trimmed bench draws mismatch from the kit's mismatch sections with seed 12 and keeps VREFP
+2 % high. Its first two conversions found an untrimmed offset of +7.18 LSB at typical, +7.58 LSB
+at slow and +6.73 LSB at fast and a gain error of -2.00 % at every corner, and set trim_os to
+371, 378 and 364 (sign bit and 115, 122 and 108) and trim_cr to 85 (CI). The integrator of the
+two check conversions stayed between 0.493 V and 2.414 V at typical, 0.412 V and 2.321 V at slow
+and 0.600 V and 2.508 V at fast. The check at 2.5 LSB therefore goes below the OTA's half-gain
+level at every corner, by 110 mV at slow, where that level is 0.522 V (OTA swing testbench on the
 schematic). The trimmed code error still meets its row, and the shortfall stands in
 signoff/pending.
 
-The range gains carry a systematic term from the drawn core. Their 30-sample means on the
-extracted core grow with the number of units to -0.084 % on range 8, against 0.006 % at most on
-the schematic, because the bottom-plate lanes of the small groups couple more to T and VG than
-those of G4 and G5 (design failures, section 22). The rows are met, with range 8's bound at
--0.186 %. The 200-sample sweep of `make gain-sweep` on the schematic, before and after the fix of
-the schematic's own term, is given in section 3 of the gr_integrator note, where range 8's mean
-moved from -0.058 % to -0.004 % (seed 11).
+The range gains carry no systematic term from the drawn core. The bottom-plate lanes of every
+group couple 1.449 to 1.473 fF a unit to T and at most 0.021 fF to VG, and the 30-sample means on
+the extracted core lie between -0.008 % and +0.016 % (CI). The earlier layout coupled the lanes of
+the small groups more strongly, and its means grew with the number of units to -0.084 % on range
+8 (design failures, section 22). The 200-sample sweep of `make gain-sweep` on the schematic,
+before and after the fix of the schematic's own term, is given in section 3 of the gr_integrator
+note, where range 8's mean moved from -0.058 % to -0.004 % (seed 11).
+
+The loop copy of the settling bench with C_O alone as feedback, as in phase 1, crosses unity at
+160 to 190 MHz with 53 degrees of margin at every corner (CI). It is judged by a row of the
+project's own, integrator_phase1_margin, at 45 degrees.
 
 The OTA swing testbench puts the half-gain levels at 0.522 V and 2.248 V at slow, and VCM within
 12 mV of their centre at every corner (schematic). The bias testbench gives VCM, its kick
 recovery within phase 1 and its start-up from a supply ramp at every corner, as the gr_bias note
 lists (schematic). The crossed corners, slow process with VDDA at 3.6 V and fast process with
-VDDA at 3.0 V, met every row that applies to each block (`make crossings`, crossings note).
+VDDA at 3.0 V, met every row that applies to each block, and with the resistor and capacitor
+corners crossed against the process every figure stayed inside its row's limit (`make
+crossings`, crossings note).
 
 ### 5.1 Run times
 
 The profile of a 20-cycle conversion at typical (22 µs with the supply ramp, `rusage all`) is
-listed in the following table, before the rework and after it. Both were run on this machine with
-one thread each while other simulations shared it, so the times compare with each other only.
+listed in the following table. The first cut and the previous netlist were run while other
+simulations shared the machine, and the netlist of cc85d35 was run alone, so the times compare
+only roughly. The column with reltol 1e-3 is the fastest setting tried on the netlist of
+cc85d35, with breakpoints forced ahead of the phase edges and a 20 ns step cap. It is not used,
+because whole conversions with it stopped (design failures, sections 25 and 26), and its times
+are left out, because it ran beside other simulations.
 
-| figure | first cut | now |
-|---|---|---|
-| equations | 2,415 | 2,322 |
-| accepted time points (a µs) | 19,280 (876) | 14,861 (675) |
-| rejected time points (a µs) | 6,762 (307) | 4,741 (216) |
-| Newton iterations (a point) | 88,877 (3.4) | 66,313 (3.4) |
-| analysis time (s) | 148.5 | 104.8 |
-| device loading, factoring, solving (s) | 122.5, 14.5, 5.6 | 82.6, 13.5, 4.2 |
+| figure | first cut | previous netlist | cc85d35 | cc85d35, reltol 1e-3 (dropped) |
+|---|---|---|---|---|
+| equations | 2,415 | 2,322 | 2,128 | 2,128 |
+| accepted time points (a µs) | 19,280 (876) | 14,861 (675) | 15,214 (692) | 6,801 (309) |
+| rejected time points (a µs) | 6,762 (307) | 4,741 (216) | 4,654 (212) | 1,343 (61) |
+| Newton iterations (a point) | 88,877 (3.4) | 66,313 (3.4) | 66,792 (3.4) | 30,852 (3.8) |
+| analysis time (s) | 148.5 | 104.8 | 84.8 | |
+| device loading, factoring, solving (s) | 122.5, 14.5, 5.6 | 82.6, 13.5, 4.2 | 65.6, 11.7, 3.6 | |
 
+Run back to back on this machine, the previous phase generator took 1.07 ms of device loading a
+Newton iteration and the present one 0.98 ms, close to the share of the 26 transistors that
+went with the held latches. The previous netlist ran there with the present logic image, whose
+plate controls it does not decode, so only its device count compares. The same 20-cycle run of
+the previous netlist took 120.4 s alone at another hour, so the machine's speed moves by more
+than the netlist changed, and the whole conversion below took longer than the earlier figure.
 The run times are listed in the following table, with one thread an ngspice run.
 
 | run | time | budget |
 |---|---|---|
-| one conversion at typical, alone (`signoff sim signoff/guerun.toml conversion --corner typical`) | 17.6 min, against about 25 min for the first cut | 8 min (aim 5) |
+| one conversion at typical, alone (`signoff sim signoff/guerun.toml conversion --corner typical`) | 18.4 min, against 17.6 min measured for the previous netlist in an earlier session and about 25 min for the first cut | 8 min (aim 5) |
 | one conversion within CI, 9 runs and more at once on 8 cores | 24 min | |
-| trimmed bench, two stages of two conversions side by side, within CI | about 46 min | |
-| CI, whole, on 8 cores (clean clones of 42a0977 and a2900ee) | 43 min 23 s, 43 min 22 s | 60 min |
-| CI, processor time (user and system), same runs | 305, 299 core-minutes | 200 core-minutes |
+| trimmed bench, two stages of two conversions side by side, within CI | 42 min | |
+| CI, whole, on 8 cores (clean clone of cc85d35) | 42 min 44 s | 60 min |
+| CI, processor time (user and system), same run | 295 core-minutes | 200 core-minutes |
 
 A conversion is still over its budget, and CI's processor time is over its 200 core-minutes, so
 a machine with 2 cores would not finish CI inside its 120-minute limit. The cause, the rework of
 the phase generator, the merged fingers and the tolerances that were tried and dropped are in
-the design failures, sections 12 to 14 and 21.
+the design failures, sections 12 to 14, 21 and 25 to 27.
 
 ### 5.2 Open items
 
@@ -217,7 +234,7 @@ GDS and its extraction, `signoff run` of the drawn core and then of the converte
 
 Two runs are kept out of CI for their length. `make gain-sweep` runs 200 mismatch samples of the
 gain bench at typical, and `make crossings` runs each block's shortest bench at the two crossed
-corners.
+supply corners and at the two crossed passive corners.
 
 The project needs ngspice 45 with its Icarus co-simulation (ivlng), Icarus Verilog, the IHP
 SG13G2 kit under PDK_ROOT, Python 3 with numpy, pytest and the klayout module, and `signoff`, the

@@ -8,40 +8,44 @@ The locked corners pair slow process with the low supply and fast process with t
 |---|---|---|---|---|---|
 | slow_high | ss | −40 | 3.6 | 1.08 | wcs |
 | fast_low | ff | 85 | 3.0 | 1.32 | bcs |
+| slow_bcs | ss | −40 | 3.0 | 1.08 | bcs |
+| fast_wcs | ff | 85 | 3.6 | 1.32 | wcs |
 
-Each crossing is the locked corner with VDDA set by `--at vdd=`, so VDDD and the passive corners come from the corner itself. The benches are settling for gr_integrator, comparator for gr_comparator, bias for gr_bias (with its start-up from a supply ramp) and clockgen for gr_clockgen, which runs last. `make crossings` runs `benches/crossings.py`, which prints one table for each crossing with every figure that the benches print and the `git hash-object` of each block's netlist, followed by the row verdicts that signoff itself prints for those runs. It exits non-zero when a run fails, gives no figures, or has a row that signoff reports as missed or not measured.
+Each of the first two crossings is the locked corner with VDDA set by `--at vdd=`, so VDDD and the passive corners come from the corner itself. signoff sets the resistor and capacitor corners only with the process corner, so for the last two the script lets signoff write and run the locked corner's deck and then runs that deck again by hand, with its cornerRES and cornerCAP lines swapped to the opposite corner. Those two crossings give figures only, with no verdict from signoff. The benches are settling for gr_integrator, comparator for gr_comparator, bias for gr_bias (with its start-up from a supply ramp) and clockgen for gr_clockgen, which runs last. `make crossings` runs `benches/crossings.py`, which prints one table for each crossing with every figure that the benches print and the `git hash-object` of each block's netlist, followed by the row verdicts that signoff itself prints for those runs. It exits non-zero when a run fails, gives no figures, or has a row that signoff reports as missed or not measured.
 
 ## 2 Results
 
-The results below come from `make crossings`, run on the netlists of the commit that CI ran. The
-integrator is the drawn core extracted with its fingers merged, and the other cells are
+The results below come from `make crossings`, run on the netlists of commit cc85d35, which CI
+ran. The integrator is the drawn core extracted with its fingers merged, and the other cells are
 schematics with estimated wire loads. It exited 0, with no figure missed. The netlists run were
 gr_integrator (schematic `8f90d6664b`, drawn by the layout script of the same commit),
-gr_comparator `d498d04bff`, gr_bias `35b5b93a02` and gr_clockgen `c54ba034f9`. The main
+gr_comparator `d498d04bff`, gr_bias `35b5b93a02` and gr_clockgen `8a0cd833c7`. The main
 figures are listed in the following table, and the full table also holds each bench's
 intermediate measures.
 
-| block | figure | limit | slow_high | fast_low | signoff's verdict |
-|---|---|---|---|---|---|
-| gr_integrator | settle_ns (ns) | ≤ 400 | 221.4 | 192.2 | met |
-| gr_integrator | pm_deg (deg) | ≥ 60 | 90.9 | 91.8 | met |
-| gr_integrator | vout_min (V) | | 1.451 | 1.242 | |
-| gr_integrator | vout_max (V) | | 2.541 | 2.351 | |
-| gr_comparator | decision_ns (ns) | ≤ 50 | 0.82 | 1.06 | met |
-| gr_comparator | supply_ua (µA) | | 10.3 | 10.4 | |
-| gr_bias | vcm_v (V) | | 1.571 | 1.352 | |
-| gr_bias | supply_ua (µA) | | 72.4 | 74.8 | |
-| gr_bias | kick_step_mv (mV) | | 189.7 | 162.9 | |
-| gr_bias | kick_recover_ns (ns) | | 345 | 205 | |
-| gr_bias | kick_residual_uv (µV) | | 4.0 | 0.14 | |
-| gr_bias | startup_us (µs) | | 1.024 | 1.017 | |
-| gr_bias | startup_hysteresis_mv (mV) | | 0.046 | 0.078 | |
-| gr_clockgen | nonoverlap_ns (ns) | 10 to 40 | 15.4 | 23.7 | met |
+| block | figure | limit | slow_high | fast_low | slow_bcs | fast_wcs |
+|---|---|---|---|---|---|---|
+| gr_integrator | settle_ns (ns) | ≤ 400 | 227.7 | 203.4 | 182.9 | 249.0 |
+| gr_integrator | pm_deg (deg) | ≥ 60 | 90.7 | 91.6 | 93.6 | 90.6 |
+| gr_integrator | pm1_deg (deg) | ≥ 45 | 53.9 | 52.8 | 53.6 | 53.1 |
+| gr_integrator | vout_min (V) | | 1.447 | 1.238 | 1.276 | 1.414 |
+| gr_integrator | vout_max (V) | | 2.543 | 2.351 | 2.375 | 2.523 |
+| gr_comparator | decision_ns (ns) | ≤ 50 | 0.82 | 1.06 | 0.99 | 0.86 |
+| gr_comparator | supply_ua (µA) | | 10.3 | 10.4 | 10.1 | 10.6 |
+| gr_bias | vcm_v (V) | | 1.571 | 1.352 | 1.392 | 1.535 |
+| gr_bias | supply_ua (µA) | | 72.4 | 74.8 | 72.6 | 73.9 |
+| gr_bias | kick_recover_ns (ns) | | 345 | 205 | 253 | 261 |
+| gr_bias | kick_residual_uv (µV) | | 4.0 | 0.14 | 0.36 | 2.1 |
+| gr_bias | startup_us (µs) | | 1.024 | 1.017 | 1.013 | 1.027 |
+| gr_clockgen | nonoverlap_ns (ns) | 10 to 40 | 15.3 | 23.5 | 18.6 | 19.6 |
+| gr_clockgen | logic_errors | 0 | 0 | 0 | 0 | 0 |
 
-The operating points of the settling bench converged by gmin stepping at both crossings, with no transient fallback.
+signoff judged the rows of the first two crossings and reported every one as met. The last two
+columns carry no verdict. Every figure in them with a limit in the table lies inside it, and the
+VCM kick recovers within phase 1 in all four crossings.
+
+The operating points of the settling bench converged by gmin stepping at all four crossings, with no transient fallback (run logs of the settling bench and of its reruns).
 
 ## 3 Findings
 
-Every block works at both crossings and meets every row that applies to it. The OTA's output swing is the narrowest at fast_low. The OTA swing testbench, run outside this script on the same netlists (`signoff sim signoff/guerun.toml ota_swing --corner fast --at vdd=3.0`), puts its half-gain levels at 0.601 V and 2.108 V there. That is 1.507 V against the 1.706 V that the integrator's excursion of ±0.853 V around VCM (1.352 V) needs. The swing, not the VCM level, therefore limits the integrator at fast process with the low supply.
-
-The third crossing of the specification, passives against transistors, has not been run, because `signoff sim` sets the resistor and capacitor corners only with the process corner.
+Every block works at all four crossings. At the first two it meets every row that applies to it, and at the last two every figure lies inside the limit of its row. The OTA's output swing is the narrowest at fast_low. The OTA swing testbench, run outside this script on the same netlists (`signoff sim signoff/guerun.toml ota_swing --corner fast --at vdd=3.0`), puts its half-gain levels at 0.601 V and 2.108 V there. That is 1.507 V against the 1.706 V that the integrator's excursion of ±0.853 V around VCM (1.352 V) needs. The swing, not the VCM level, therefore limits the integrator at fast process with the low supply.

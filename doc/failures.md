@@ -92,9 +92,10 @@ every iteration. The phase generator was rebuilt with one driver cell for each p
 the late pair is driven from the early pair by weak stages. That left 11 transitions in series
 after an edge and 169 transistors besides the two delay capacitors. With the extracted core,
 its fingers merged (section 21), the same run takes 66,313 iterations at 14,861 accepted and
-4,741 rejected points, and 71 % of the first cut's time on this machine. Looser tolerances
-stopped runs (sections 13 and 14), so a whole conversion is still over its 8-minute budget, as
-the run-time table of the README gives.
+4,741 rejected points, and 71 % of the first cut's time on this machine. Removing the held
+latches (section 27) cut the device loading of an iteration by 8 %, and looser tolerances
+stopped runs (sections 13, 14, 25 and 26), so a whole conversion is still over its 8-minute
+budget, as the run-time table of the README gives.
 
 ## 13 Looser tolerances stopped on "timestep too small"
 
@@ -209,30 +210,38 @@ track with no track between them and coupled 0.97 fF to VG, where the earlier la
 0.057 fF. A VSS or VDDA track across the whole channel now follows the T and VG tracks as a
 shield, and the coupling reads 0.002 fF (extracted core).
 
-## 25 Delay ramps stopped runs with a looser tolerance
+## 25 Looser tolerances still stopped whole conversions
 
-With reltol 1e-3, or with a step cap above 2 ns, every whole conversion stopped on "timestep
-too small" 15 to 25 ns after a clk edge, where p1e or p2e leaves its delay ramp. Each time the
-ramp had been crossed in steps of 2 to 5 ns, and the next step that reached the driver's edge
-failed. The stop stayed with the controller replaced by sources, with 10 pF on VREFP, with
-rshunt, gmin, abstol, vntol, chgtol or itl4 changed, with the held latches gone and with the
-q2 stack reordered. A 2 ns cap removed it for 20 cycles and a 3 ns cap did not. The conversion
-deck now holds a source of no signal, VHINT, whose corners every 4 ns from 8 to 44 ns after
-each clk edge are breakpoints, so the step starts small ahead of each phase edge and can grow
-to 20 ns between edges. A first version with a corner on the clk rise stopped at 63 us on that
-rise. reltol 2e-3 still stopped at 1.25 us. With reltol 1e-3 the 20-cycle run took 30,862
-Newton iterations against 62,950 with reltol 1e-4 on the same deck, and moved the integrator
-by 3.9 mV (0.005 LSB). A whole conversion at typical read -0.786 LSB against -0.847 LSB with
-the earlier settings.
+A 20-cycle conversion at typical takes 66,792 Newton iterations with reltol 1e-4 and the 5 ns
+cap of tstep, on the phase generator without held latches (section 27). reltol 1e-3 halves
+that, but every whole run stopped on "timestep too small" 15 to 25 ns after a clk edge,
+where p1e or p2e leaves its delay ramp after the ramp had been crossed in steps of 2 to 5 ns.
+The stop stayed with the controller replaced by sources, with 10 pF on VREFP, with rshunt,
+gmin, abstol, vntol, chgtol or itl4 changed, without the held latches and with the q2 stack
+reordered, and a 2 ns cap removed it for 20 cycles. A source of no signal whose corners every
+4 ns from 8 to 44 ns after each clk edge forced breakpoints ahead of those edges removed these
+stops, and with a 20 ns cap the 20-cycle run took 30,862 iterations and moved the integrator by
+3.9 mV (0.005 LSB). Whole conversions then stopped at clk edges instead: at 63 us on a clk rise
+that shared a corner of the hint source, at 240 us 4 ns after a clk rise at fast in a whole CI
+run, and, with the 5 ns cap, at 118 us 4 ns after a clk rise in a trimmed conversion at fast,
+where the comparator decides. The conversion deck is therefore back on reltol 1e-4 and the
+5 ns cap, and the run-time budget is not met.
 
 ## 26 KLU, trtol 12 and a 20 ns step cap stopped conversions at clk edges
 
-With VHINT in place and a 20 ns step cap, KLU cut the time of a 20-cycle run by 10 % and trtol
-12 cut its iterations by 8 %, but whole conversions stopped on "timestep too small" exactly on a clk rise
-or in the first 3 ns after a clk edge: at 88 us (fast) and 2.002 us (a mismatch draw) with
-KLU, and at 112 us (typical) and 167.5 us with trtol 12, also with Sparse. With Sparse the fast
-deck ran its whole conversion and the mismatch deck passed the point of its stop. With Sparse
-and trtol 7 as well, the fast conversion of a whole CI run then stopped 4 ns after the clk rise
-at 240 us, as five conversions with a 50 ns cap had stopped near a clock edge with reltol 1e-4
-(section 13). The deck therefore keeps Sparse, trtol 7 and the 5 ns cap of tstep, which costs
-18 % more iterations than the 20 ns cap (36,346 against 30,862 in 20 cycles).
+With the hint source and a 20 ns cap, KLU cut the time of a 20-cycle run by 10 % and trtol 12
+cut its iterations by 8 %, but whole conversions stopped on "timestep too small" exactly on a
+clk rise or within 3 ns of a clk edge: at 88 us (fast) and 2.002 us (a mismatch draw) with KLU,
+and at 112 us (typical) with trtol 12, with KLU or Sparse. With Sparse the fast deck ran its
+whole conversion and the mismatch deck passed the point of its stop. Five conversions with a
+50 ns cap and reltol 1e-4 had stopped near a clock edge in the same way (section 13).
+
+## 27 Held latches in the phase generator
+
+ref_en, os_en and cr_en changed on the clk rise, before p2d had fallen, so the phase generator
+held them in three clocked shifters written while p1e was high, 32 transistors with keepers.
+The logic now gates ref_en and the trim enables with the decision and launches the three plate
+controls (ref_on, trim_sel and gain_sel, the trim signs applied) on the clk fall, a whole
+non-overlap gap ahead of p2d. Three plain shifters take their place, and the sign transmission
+gates go, which leaves 143 transistors. The clockgen testbench reads logic_errors = 0 and the
+same non-overlap within 0.2 ns at six conditions (gr_clockgen note, section 3).
