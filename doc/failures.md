@@ -214,18 +214,19 @@ shield, and the coupling reads 0.002 fF (extracted core).
 
 A 20-cycle conversion at typical takes 66,792 Newton iterations with reltol 1e-4 and the 5 ns
 cap of tstep, on the phase generator without held latches (section 27). reltol 1e-3 halves
-that, but every whole run stopped on "timestep too small" 15 to 25 ns after a clk edge,
+that, but every run stopped on "timestep too small" 15 to 25 ns after a clk edge,
 where p1e or p2e leaves its delay ramp after the ramp had been crossed in steps of 2 to 5 ns.
 The stop stayed with the controller replaced by sources, with 10 pF on VREFP, with rshunt,
 gmin, abstol, vntol, chgtol or itl4 changed, without the held latches and with the q2 stack
 reordered, and a 2 ns cap removed it for 20 cycles. A source of no signal whose corners every
 4 ns from 8 to 44 ns after each clk edge forced breakpoints ahead of those edges removed these
-stops, and with a 20 ns cap the 20-cycle run took 30,862 iterations and moved the integrator by
+stops, and with a 20 ns cap the 20-cycle run took 30,852 iterations and moved the integrator by
 3.9 mV (0.005 LSB). Whole conversions then stopped at clk edges instead: at 63 us on a clk rise
 that shared a corner of the hint source, at 240 us 4 ns after a clk rise at fast in a whole CI
 run, and, with the 5 ns cap, at 118 us 4 ns after a clk rise in a trimmed conversion at fast,
-where the comparator decides. The conversion deck is therefore back on reltol 1e-4 and the
-5 ns cap, and the run-time budget is not met.
+where the comparator decides. The whole conversions that ran through read 0.03 to 0.05 LSB
+from the same conversions with reltol 1e-4. The conversion deck is therefore back on reltol
+1e-4 and the 5 ns cap, and the run-time budget is not met.
 
 ## 26 KLU, trtol 12 and a 20 ns step cap stopped conversions at clk edges
 
