@@ -54,14 +54,13 @@ module guerun_ctrl (
   end
 
   // ---------------------------------------------------------------------------
-  // Decision register and phase 2 plate controls
+  // Phase 2 plate controls
   // ---------------------------------------------------------------------------
   // The comparator is strobed at the clk rise and settles within 50 ns, so the
-  // decision is taken at the fall, half a cycle later. The plate controls are
-  // launched at the same fall. They then change a whole non-overlap gap before
-  // p2d rises and long after the p2d of the cycle before has fallen, so the
-  // phase generator uses them without a latch.
-  logic decision;
+  // decision is taken at the fall, half a cycle later, into the plate controls
+  // launched there. They then change a whole non-overlap gap before p2d rises
+  // and long after the p2d of the cycle before has fallen, so the phase
+  // generator uses them without a latch. ref_on is also the cycle's count.
   logic ref_en;
   logic os_en;
   logic cr_en;
@@ -70,12 +69,10 @@ module guerun_ctrl (
 
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
-      decision <= 1'b0;
       ref_on   <= 1'b0;
       trim_on  <= 1'b0;
       gain_on  <= 1'b0;
     end else begin
-      decision <= decd;
       ref_on   <= ref_en & decd;
       trim_on  <= os_en;
       gain_on  <= cr_en & ref_en & decd;
@@ -99,7 +96,7 @@ module guerun_ctrl (
   logic [8:0] os_sum;
   logic [6:0] cr_sum;
 
-  assign counted          = decision & ref_en;
+  assign counted          = ref_on;
   assign last             = run & (cycle == 8'd255);
   assign begin_conversion = start & (~run | last);
 
