@@ -207,8 +207,8 @@ The run times are listed in the following table, with one thread an ngspice run.
 | one conversion at typical, alone (`signoff sim signoff/guerun.toml conversion --corner typical`) | 18.4 min, against 17.6 min measured for the previous netlist in an earlier session and about 25 min for the first cut | 8 min (aim 5) |
 | one conversion within CI, 9 runs and more at once on 8 cores | 24 min | |
 | trimmed bench, two stages of two conversions side by side, within CI | 42 min | |
-| CI, whole, on 8 cores (clean clone of cc85d35) | 42 min 44 s | 60 min |
-| CI, processor time (user and system), same run | 295 core-minutes | 200 core-minutes |
+| CI, whole, on 8 cores (clean clones of cc85d35 and 8f60514) | 42 min 44 s, 43 min 44 s | 60 min |
+| CI, processor time (user and system), same runs | 295, 303 core-minutes | 200 core-minutes |
 
 A conversion is still over its budget, and CI's processor time is over its 200 core-minutes, so
 a machine with 2 cores would not finish CI inside its 120-minute limit. The cause, the rework of
