@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/guerun.toml
 CORE   := signoff/guerun_core.toml
 
-.PHONY: all setup rtl gds extracted netlists test conversion trimmed signoff check clean gain-sweep crossings
+.PHONY: all setup rtl gds extracted netlists test conversion trimmed logic flow plots signoff check clean gain-sweep crossings model-yield
 
 all: rtl
 
@@ -46,6 +46,17 @@ conversion: rtl extracted
 trimmed: rtl extracted
 	signoff sim $(CONFIG) trimmed --corner typical
 
+logic:
+	$(PYTHON) benches/logic.py
+
+# stock OpenROAD flow of guerun_ctrl, slow and fast Liberty
+flow:
+	bash flow/run.sh build/flow
+
+# datasheet curves from the waveforms of the last signoff run
+plots:
+	$(PYTHON) doc/plots.py build/signoff/guerun
+
 # drawn core first, then the converter with that core extracted
 signoff: rtl extracted
 	signoff run $(CORE)
@@ -67,3 +78,13 @@ gain-sweep:
 # shortest block benches at the crossed corners, outside CI
 crossings:
 	$(PYTHON) benches/crossings.py
+
+# trim yield and full-code INL of the model over many mismatch samples, too long for CI
+YIELD_SAMPLES ?= 1000
+YIELD_SEED    ?= 21
+YIELD_CORNER  ?= typical
+YIELD_JOBS    ?= 4
+
+model-yield:
+	signoff sim $(CONFIG) model --corner $(YIELD_CORNER) --samples $(YIELD_SAMPLES) --seed $(YIELD_SEED) --out build/model-yield -j $(YIELD_JOBS)
+	$(PYTHON) benches/model_yield.py build/model-yield $(YIELD_SAMPLES)

@@ -163,6 +163,7 @@ CC7 code7 0 10f
 .control
 set num_threads=1
 tran 5n 260.2u uic
+write conversion.raw v(xdut.vout) v(xdut.vcm) v(atb)
 quit
 .endc
 .end

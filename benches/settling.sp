@@ -124,6 +124,7 @@ CCMP1  out1 0 60f
 .control
 set num_threads=1
 tran 0.5n 3100n
+write settling.raw v(vout)
 * step up, cycle 1
 meas tran v_start1 find v(vout) at=1515n
 meas tran v_final1 find v(vout) at=1995n

@@ -172,7 +172,7 @@ are in the README's results and run-time tables, each with the run that made it.
      - medium
      - VCM is set to the middle of the OTA's half-gain swing at every corner, from a divider
        of VDDA and a diode level and a replica fed by mirrored currents. The trimmed check
-       conversion at 2.5 LSB still reaches 71 mV below the half-gain level at slow, so the
+       conversion at 2.5 LSB still reaches 110 mV below the half-gain level at slow (seed 12, CI), so the
        OTA's swing is open.
      - OTA swing bench at three corners; trimmed bench at slow (vout_min), open
    * - 18

@@ -1,0 +1,444 @@
+# ------------------------------------------------------------------------------
+# parameters.py   error-model parameters from block testbenches
+# ------------------------------------------------------------------------------
+import math
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+SCHEMATIC = ROOT / "analog" / "gr_integrator.spice"
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+GROUPS = 6
+PLATES = ("bin0", "bin1", "bin2", "bin3", "bin4", "bin5", "bref", "btrim", "bgain")
+FREQUENCY = 1e3
+SENSE_OHMS = 100.0
+REFERENCE_V = 2.56
+CYCLES_RUN = 8
+REFERENCE_CYCLE = 5
+KICK_CYCLE = 7
+KICK_V = 2.4
+
+# A unit of 350 fF with its lane may read between these, anything else is a
+# broken deck or netlist.
+UNIT_MIN = 0.30e-12
+UNIT_MAX = 0.40e-12
+
+
+class BenchError(RuntimeError):
+    """A block deck that failed, or a figure that is missing or out of reason."""
+
+
+# ------------------------------------------------------------------------------
+# Fixture
+# ------------------------------------------------------------------------------
+# Every deck places the cells in this order, and bench-only parts are never kit
+# devices, so one seed draws the same mismatch for each cell in every deck.
+FIXTURE_BIAS = "XBIAS  ibias vcm nbias ncasc pbias pcasc vdda 0 gr_bias"
+FIXTURE_COMPARATOR = "XCMP   {comparator_in} vcm strobe dec nbias vdda 0 gr_comparator"
+FIXTURE_CORE = """XDUT   vin vrefp vrefn {vcm_pin} vout atb p1e p1eb p2e p2eb p1d p1db p2d p2db rs rsb
++ s0 s0b s1 s1b s2 s2b s3 s3b s4 s4b s5 s5b rpb rrn ctpb ctn cgpb cgn atbs atbsb
++ nbias ncasc pbias pcasc vdda 0 gr_integrator"""
+
+# control pins at rest: phase 1 closed, C_O reset, range 0, trims on VREFN
+REST = {
+    "p1e": 1, "p1eb": 0, "p2e": 0, "p2eb": 1, "p1d": 1, "p1db": 0, "p2d": 0, "p2db": 1,
+    "rs": 1, "rsb": 0, "rpb": 1, "rrn": 1, "ctpb": 1, "ctn": 1, "cgpb": 1, "cgn": 1,
+    "atbs": 0, "atbsb": 1, "strobe": 0,
+    **{f"s{group}": int(group < 2) for group in range(GROUPS)},
+    **{f"s{group}b": int(group >= 2) for group in range(GROUPS)},
+}
+
+
+def fixture(comparator_in="vout", vcm_pin="vcm", core=True):
+    lines = [FIXTURE_BIAS, FIXTURE_COMPARATOR.format(comparator_in=comparator_in)]
+    if core:
+        lines.append(FIXTURE_CORE.format(vcm_pin=vcm_pin))
+    return "\n".join(lines)
+
+
+def static_controls(levels):
+    lines = []
+    for net, level in levels.items():
+        lines.append(f"V{net} {net}_src 0 dc {{vdd*{level}}}")
+        lines.append(f"R{net} {net}_src {net} 200")
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Deck runner
+# ------------------------------------------------------------------------------
+def supply():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise BenchError("SIGNOFF_VDD is not set to a number; run through signoff") from None
+
+
+def environment():
+    try:
+        return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as missing:
+        raise BenchError(f"{missing.args[0]} is not set; run through signoff") from None
+
+
+def run_deck(name, folder, middle, tail="", parameters=None):
+    """Write DECKS/name.sp with the corner's header, the cells and the fixture, run
+    it, and return its log text."""
+    header, netlist = environment()
+    title, body = (DECKS / f"{name}.sp").read_text().split("\n", 1)
+    overrides = "\n".join(f".param {key}={value!r}" for key, value in (parameters or {}).items())
+    text = "\n".join([title, f".include {header}", f".include {netlist}", middle, overrides, body])
+    if tail:
+        text = text.rstrip()
+        if text.endswith(".end"):
+            text = text[:-4]
+        text += "\n" + tail + "\n.end\n"
+
+    place = Path(folder) / name
+    place.mkdir(parents=True, exist_ok=True)
+    (place / "run.sp").write_text(text)
+    log = place / "run.log"
+    with log.open("w") as stream:
+        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=stream,
+                                stderr=subprocess.STDOUT).returncode
+    output = log.read_text()
+    if status != 0:
+        raise BenchError(f"deck {name} failed (exit {status}); see {log}")
+    if re.search(r"^\s*(Error|.*simulation\(s\) aborted|.*Timestep too small)", output,
+                 re.IGNORECASE | re.MULTILINE):
+        raise BenchError(f"deck {name} reported an error; see {log}")
+    return output
+
+
+def figures(text, names, deck):
+    found = {}
+    for name, value in FIGURE.findall(text):
+        found[name.lower()] = float(value)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"deck {deck} printed no {', '.join(missing)}")
+    bad = [name for name in names if not math.isfinite(found[name])]
+    if bad:
+        raise BenchError(f"deck {deck} printed non-finite {', '.join(bad)}")
+    return {name: found[name] for name in names}
+
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+def core_text(path):
+    text = Path(path).read_text()
+    match = re.search(r"^\.subckt\s+gr_integrator\s.*?^\.ends", text,
+                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise BenchError(f"{path} holds no gr_integrator")
+    return match.group(0)
+
+
+def unit_counts(path):
+    """MIM units on each bottom plate of T, and C_O's units, counted in the netlist."""
+    counts = {plate: 0 for plate in PLATES} | {"co": 0}
+    for line in core_text(path).splitlines():
+        words = line.split()
+        if len(words) < 4 or "cap_cmim" not in (word.lower() for word in words):
+            continue
+        nodes = {words[1].lower(), words[2].lower()}
+        if "top" in nodes:
+            (other,) = nodes - {"top"}
+            if other not in counts:
+                raise BenchError(f"MIM from T to unexpected net {other}: {line}")
+            counts[other] += 1
+        elif nodes == {"vg", "vout"}:
+            counts["co"] += 1
+    return counts
+
+
+def wiring_to_top(path):
+    """Extracted wiring capacitance from T to nets other than the switched plates."""
+    total = 0.0
+    for line in core_text(path).splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0][0] in "Cc" and "top" in (words[1], words[2]):
+            other = words[2] if words[1] == "top" else words[1]
+            if other not in PLATES and other != "vg":
+                total += spice_number(words[3])
+    return total
+
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text.lower())
+    if not match:
+        raise BenchError(f"cannot read {text!r}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def ota_subcircuit():
+    text = SCHEMATIC.read_text()
+    match = re.search(r"^\.subckt\s+gr_integrator_ota\s.*?^\.ends\s+gr_integrator_ota", text,
+                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise BenchError(f"{SCHEMATIC} holds no gr_integrator_ota")
+    return match.group(0)
+
+
+# ------------------------------------------------------------------------------
+# Capacitances
+# ------------------------------------------------------------------------------
+SWITCHED = {
+    **{f"bin{group}": ({f"s{other}": int(other == group) for other in range(GROUPS)}
+                       | {f"s{other}b": int(other != group) for other in range(GROUPS)},
+                       {"p1d": 1, "p1db": 0, "p2d": 0, "p2db": 1},
+                       {"p1d": 0, "p1db": 1, "p2d": 1, "p2db": 0}, "vin")
+       for group in range(GROUPS)},
+    "bref": ({}, {"rpb": 0, "rrn": 0}, {"rpb": 1, "rrn": 1}, "vrefp"),
+    "btrim": ({}, {"ctpb": 0, "ctn": 0}, {"ctpb": 1, "ctn": 1}, "vrefp"),
+    "bgain": ({}, {"cgpb": 0, "cgn": 0}, {"cgpb": 1, "cgn": 1}, "vrefp"),
+}
+
+
+def capacitances(folder):
+    """Each plate's capacitance to T, from the change of the current into VCM when
+    that plate alone moves between a driven and a quiet node."""
+    vdd = supply()
+    steps = ["set num_threads=1"]
+    for plate, (select, on, off, source) in SWITCHED.items():
+        for state, levels in (("on", on), ("off", off)):
+            for net, level in (REST | select | levels).items():
+                steps.append(f"alter v{net} dc = {vdd * level:g}")
+            steps.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
+            steps.append(f"let {plate}_{state} = imag((v(vcm_pin) - v(vcm))/v({source}))/{SENSE_OHMS:g}")
+            steps.append(f"print {plate}_{state}")
+    control = ".control\n" + "\n".join(steps) + "\nquit\n.endc"
+
+    text = run_deck("caps", folder, fixture(vcm_pin="vcm_pin") + "\n" + static_controls(REST),
+                    tail=control)
+    names = [f"{plate}_{state}" for plate in SWITCHED for state in ("on", "off")]
+    values = figures(text, names, "caps")
+    omega = 2 * math.pi * FREQUENCY
+    return {plate: (values[f"{plate}_on"] - values[f"{plate}_off"]) / omega for plate in SWITCHED}
+
+
+# ------------------------------------------------------------------------------
+# OTA transfer
+# ------------------------------------------------------------------------------
+def ota_transfer(folder):
+    """Input difference (VG - VCM) against output level, from a DC sweep."""
+    middle = fixture(comparator_in="vcm", core=False) + "\n" + ota_subcircuit()
+    run_deck("ota", folder, middle)
+    data = Path(folder) / "ota" / "ota.txt"
+    if not data.exists():
+        raise BenchError(f"deck ota wrote no {data}")
+    rows = []
+    for line in data.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2:
+            rows.append((float(words[1]), float(words[3])))
+    if len(rows) < 20:
+        raise BenchError(f"deck ota gave {len(rows)} points")
+    return rows
+
+
+# ------------------------------------------------------------------------------
+# Comparator offset
+# ------------------------------------------------------------------------------
+def comparator_offset(folder):
+    """Input above VCM at which the preamplifier outputs balance. The latch's own
+    offset, divided by the preamplifier gain, is left out."""
+    text = run_deck("comparator_offset", folder, fixture(comparator_in="cin", core=False))
+    return figures(text, ("balance_v",), "comparator_offset")["balance_v"]
+
+
+# ------------------------------------------------------------------------------
+# Cycle transient
+# ------------------------------------------------------------------------------
+EARLY_EDGE = 1e-9
+LATE_EDGE = 3e-9
+
+
+def windows_pwl(windows, edge, invert=False, stop=CYCLES_RUN * 1e-6):
+    """PWL text of a 0/1 level that is 1 inside each (start, end) window."""
+    low, high = (1, 0) if invert else (0, 1)
+    level = high if windows and windows[0][0] <= 0 else low
+    points = [(0.0, level)]
+    for start, end in windows:
+        if start > 0:
+            points += [(start, low), (start + edge, high)]
+        points += [(end, high), (end + edge, low)]
+    points.append((stop + 1e-6, low))
+    return " ".join(f"{time:.6g} {{vdd*{value}}}" for time, value in points)
+
+
+def cycle_sources(reference_cycles):
+    """Phase sources of the cycle deck, with the timing of the clock generator."""
+    period = 1e-6
+    phase1 = [(0 if k == 0 else k * period + 20e-9, k * period + 500e-9) for k in range(CYCLES_RUN)]
+    late1 = [(0 if k == 0 else k * period + 25e-9, k * period + 505e-9) for k in range(CYCLES_RUN)]
+    phase2 = [(k * period + 520e-9, k * period + 1000e-9) for k in range(CYCLES_RUN)]
+    late2 = [(k * period + 525e-9, k * period + 1005e-9) for k in range(CYCLES_RUN)]
+    reset = [(0, 500e-9)]
+    strobe = [(k * period + 5e-9, k * period + 500e-9) for k in range(1, CYCLES_RUN)]
+    reference = [late2[k] for k in reference_cycles]
+    negative_rail = sorted(late1 + [late2[k] for k in range(CYCLES_RUN) if k not in reference_cycles])
+
+    waves = {
+        "p1e": (phase1, EARLY_EDGE, False), "p1eb": (phase1, EARLY_EDGE, True),
+        "p2e": (phase2, EARLY_EDGE, False), "p2eb": (phase2, EARLY_EDGE, True),
+        "p1d": (late1, LATE_EDGE, False), "p1db": (late1, LATE_EDGE, True),
+        "p2d": (late2, LATE_EDGE, False), "p2db": (late2, LATE_EDGE, True),
+        "rs": (reset, EARLY_EDGE, False), "rsb": (reset, EARLY_EDGE, True),
+        "strobe": (strobe, EARLY_EDGE, False),
+        "rpb": (reference, LATE_EDGE, True), "rrn": (negative_rail, LATE_EDGE, False),
+    }
+    lines = []
+    for net, (windows, edge, invert) in waves.items():
+        lines.append(f"V{net} {net}_src 0 pwl({windows_pwl(windows, edge, invert)})")
+        lines.append(f"R{net} {net}_src {net} 200")
+    static = {net: level for net, level in REST.items() if net not in waves}
+    return "\n".join(lines) + "\n" + static_controls(static)
+
+
+def cycle(folder):
+    """Integrator output, VG and VCM at the phase ends of eight cycles."""
+    # meas keeps seven digits, so levels are read as offsets from one VCM reading
+    quiet_end = (REFERENCE_CYCLE - 1) * 1000 + 995
+    measures = [f"meas tran vcm_ref find v(vcm) at={quiet_end}n",
+                "let out_dev = v(vout) - vcm_ref",
+                "let vg_dev = v(xdut.vg) - vcm_ref",
+                "let cm_dev = v(vcm) - vcm_ref",
+                "let v_reference = v(vrefp) - v(vrefn)",
+                "meas tran reset_dev find out_dev at=490n"]
+    for k in range(CYCLES_RUN):
+        measures += [
+            f"meas tran out_{k} find out_dev at={k * 1000 + 995}n",
+            f"meas tran vg_{k} find vg_dev at={k * 1000 + 995}n",
+            f"meas tran cm1_{k} find cm_dev at={k * 1000 + 499}n",
+            f"meas tran cm2_{k} find cm_dev at={k * 1000 + 995}n",
+        ]
+    measures.append(f"meas tran vr_ref find v_reference at={REFERENCE_CYCLE * 1000 + 995}n")
+    measures.append(f"meas tran vin_kick find v(vin) at={KICK_CYCLE * 1000 + 495}n")
+    names = [line.split()[2] for line in measures if line.startswith("meas")]
+
+    control = (".control\nset num_threads=1\n"
+               "save v(vout) v(xdut.vg) v(vcm) v(vrefp) v(vrefn) v(vin)\n"
+               f"tran 1n {CYCLES_RUN}u 0 5n\n" + "\n".join(measures) + "\nquit\n.endc")
+    middle = fixture() + "\n" + cycle_sources([REFERENCE_CYCLE])
+    text = run_deck("cycle", folder, middle, tail=control, parameters={"kick_v": KICK_V})
+    values = figures(text, names, "cycle")
+
+    base = values.pop("vcm_ref")
+    levels = {name: base + value for name, value in values.items()
+              if name.startswith(("out_", "vg_", "cm1_", "cm2_", "reset_"))}
+    levels["v_reset"] = levels.pop("reset_dev")
+    return levels | {"vr_ref": values["vr_ref"], "vin_kick": values["vin_kick"]}
+
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+@dataclass
+class Parameters:
+    """Everything the error model needs, in farads, volts and coulombs."""
+
+    plates: dict            # capacitance of each switched plate to T
+    units: dict             # MIM units on each plate, from the netlist
+    c_o: float              # effective integrating capacitance
+    c_sum: float            # every capacitance on T
+    ota: list               # (output level, VG - VCM) from the DC sweep
+    ota_offset: float       # VG - VCM of the core at the level v_ota
+    v_ota: float
+    v_reset: float          # reset level V_0
+    q_reset: float          # charge left on C_O when the reset opens
+    q_injection: float      # switch charge a cycle, offset and VCM terms removed
+    vcm_shift: float        # VCM at the end of phase 1 above VCM at the end of phase 2, no kick
+    vcm_per_coulomb_rise: float   # extra shift a coulomb of rising phase-1 kick
+    vcm_per_coulomb_fall: float   # the same for a falling kick
+    vcm: float              # VCM at the end of phase 2
+    comparator_offset: float
+    temperature: float = 27.0
+
+    def group(self, index):
+        return self.plates[f"bin{index}"]
+
+
+def ota_input(ota, level):
+    """VG - VCM of the sweep at an output level, interpolated."""
+    for (v0, x0), (v1, x1) in zip(ota, ota[1:]):
+        if v0 <= level <= v1 or v1 <= level <= v0:
+            return x0 if v1 == v0 else x0 + (x1 - x0) * (level - v0) / (v1 - v0)
+    raise BenchError(f"output level {level:.3f} V is outside the OTA sweep")
+
+
+def measure(folder):
+    """Run every block deck in folder and reduce its figures to Parameters."""
+    _, netlist = environment()
+    units = unit_counts(netlist)
+    if any(units[f"bin{group}"] == 0 for group in range(GROUPS)) or units["bref"] == 0 or units["co"] == 0:
+        raise BenchError(f"netlist {netlist} lacks capacitor units: {units}")
+
+    plates = capacitances(folder)
+    for plate, value in plates.items():
+        count = units[plate]
+        if plate in ("btrim", "bgain"):
+            low, high = UNIT_MIN / 16, UNIT_MAX / 8
+        else:
+            low, high = count * UNIT_MIN, count * UNIT_MAX
+        if not low <= value <= high:
+            raise BenchError(f"{plate} reads {value * 1e15:.2f} fF for {count} units")
+
+    ota = sorted(ota_transfer(folder))
+    comparator = comparator_offset(folder)
+    run = cycle(folder)
+
+    c_sum = sum(plates.values()) + wiring_to_top(netlist)
+    v_ref = run["vr_ref"]
+    out = [run[f"out_{k}"] for k in range(CYCLES_RUN)]
+    vg = [run[f"vg_{k}"] for k in range(CYCLES_RUN)]
+    cm1 = [run[f"cm1_{k}"] for k in range(CYCLES_RUN)]
+
+    # Every cycle obeys C_O·ΔV = q_plates + C_sum·(VG - VCM1) + C_O·ΔVG + q_inj.
+    # Cycles 2 to 4 move no plate and give q_inj for a first C_O, and the
+    # reference cycle then gives C_O.
+    quiet = range(2, REFERENCE_CYCLE)
+
+    def injection(c_o):
+        return sum(c_o * (out[k] - out[k - 1]) - c_sum * (vg[k] - cm1[k]) - c_o * (vg[k] - vg[k - 1])
+                   for k in quiet) / len(quiet)
+
+    k = REFERENCE_CYCLE
+    c_o = units["co"] * (UNIT_MIN + UNIT_MAX) / 2
+    for _ in range(4):
+        q_injection = injection(c_o)
+        c_o = ((-plates["bref"] * v_ref + c_sum * (vg[k] - cm1[k]) + q_injection)
+               / (out[k] - out[k - 1] - (vg[k] - vg[k - 1])))
+    q_injection = injection(c_o)
+    if not 0.8 * units["co"] * UNIT_MIN <= c_o <= 1.2 * units["co"] * UNIT_MAX:
+        raise BenchError(f"C_O reads {c_o * 1e15:.1f} fF for {units['co']} units")
+
+    # offset of the core's OTA at the level of the quiet cycles
+    level = out[REFERENCE_CYCLE - 1]
+    ota_offset = vg[REFERENCE_CYCLE - 1] - run[f"cm2_{REFERENCE_CYCLE - 1}"]
+    vcm = sum(run[f"cm2_{k}"] for k in quiet) / len(quiet)
+    shift = sum(cm1[k] for k in quiet) / len(quiet) - vcm
+
+    # phase-1 kicks: C_R back to VREFN after the reference cycle, then C_I rising to kick_v
+    fall = (cm1[REFERENCE_CYCLE + 1] - vcm - shift) / (-plates["bref"] * v_ref)
+    rise = (cm1[KICK_CYCLE] - vcm - shift) / ((plates["bin0"] + plates["bin1"]) * run["vin_kick"])
+
+    # the reset opens in cycle 0, which moves no plate
+    q_reset = (c_o * (out[0] - run["v_reset"]) - c_sum * (vg[0] - cm1[0])
+               - c_o * (vg[0] - run["v_reset"]) - q_injection)
+
+    return Parameters(plates=plates, units=units, c_o=c_o, c_sum=c_sum, ota=ota,
+                      ota_offset=ota_offset, v_ota=level, v_reset=run["v_reset"],
+                      q_reset=q_reset, q_injection=q_injection, vcm_shift=shift,
+                      vcm_per_coulomb_rise=rise, vcm_per_coulomb_fall=fall, vcm=vcm,
+                      comparator_offset=comparator,
+                      temperature=float(os.environ.get("SIGNOFF_TEMP", "27")))

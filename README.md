@@ -204,7 +204,7 @@ The run times are listed in the following table, with one thread an ngspice run.
 
 | run | time | budget |
 |---|---|---|
-| one conversion at typical, alone (`signoff sim signoff/guerun.toml conversion --corner typical`) | 18.4 min, against 17.6 min measured for the previous netlist in an earlier session and about 25 min for the first cut | 8 min (aim 5) |
+| one conversion at typical, alone (`signoff sim signoff/guerun.toml conversion --corner typical`) | 18.4 min (cc85d35), 18.3 min (f48e0e0, with 20-cycle runs beside it for its last 12 minutes), against about 25 min for the first cut | 8 min (aim 5) |
 | one conversion within CI, 9 runs and more at once on 8 cores | 24 min | |
 | trimmed bench, two stages of two conversions side by side, within CI | 42 min | |
 | CI, whole, on 8 cores (clean clones of cc85d35 and 8f60514) | 42 min 44 s, 43 min 44 s | 60 min |
@@ -213,7 +213,10 @@ The run times are listed in the following table, with one thread an ngspice run.
 A conversion is still over its budget, and CI's processor time is over its 200 core-minutes, so
 a machine with 2 cores would not finish CI inside its 120-minute limit. The cause, the rework of
 the phase generator, the merged fingers and the tolerances that were tried and dropped are in
-the design failures, sections 12 to 14, 21 and 25 to 27.
+the design failures, sections 12 to 14, 21 and 25 to 28. The last of these maps 21 settings of
+method, reltol, trtol, chgtol and step cap on the 20-cycle run. The fastest that ran through cut
+the Newton iterations by 30 to 33 %, against the factor of 2.3 that the budget needs, and each
+lies within a factor of two of a setting that stops. Both budgets stand in signoff/pending.
 
 ### 5.2 Open items
 

@@ -246,3 +246,79 @@ controls (ref_on, trim_sel and gain_sel, the trim signs applied) on the clk fall
 non-overlap gap ahead of p2d. Three plain shifters take their place, and the sign transmission
 gates go, which leaves 143 transistors. The clockgen testbench reads logic_errors = 0 and the
 same non-overlap within 0.2 ns at six conditions (gr_clockgen note, section 3).
+
+## 28 No tolerance with margin cuts the conversion by half
+
+The 20-cycle run of the present netlist, with the extracted core, was profiled again, and its tolerances were mapped on
+the same run at typical. It takes 66,792 Newton iterations at 15,214 accepted and 4,654 rejected
+points (87.5 s, of which device loading 68.0 s, factoring 11.9 s and solving 3.7 s, with one
+conversion running beside it). A cycle holds about 700 accepted points: 177 in the quiet parts,
+where the 5 ns cap of tstep sets the step, 160 in the 12 ns after the clk rise, 165 in the 12 ns
+after the fall, and 75 around each delayed phase edge, 20 to 30 ns after a clk edge. Of the 2,128
+equations, 1,743 are the seven inner nodes (gate, source, drain, three bulk and one noise node)
+that the kit's PSP model gives each of the 249 transistors.
+
+The settings that were tried are listed in the following table, each on the 20-cycle run, with
+the change of the integrator output at 21.95 us against the deck's own setting (Gear, reltol
+1e-4, trtol 7, 5 ns cap: 1.418612 V).
+
+| setting | iterations | output change | result |
+|---|---|---|---|
+| trtol 14 | 56,070 | +0.38 mV | ran |
+| trtol 25 | 48,324 | +1.08 mV | ran |
+| trtol 25, 10 ns cap | 44,481 | +1.03 mV | ran |
+| trtol 50 | | | stopped at 12.52 us, node vrefp |
+| 10 ns cap | 63,022 | +0.01 mV | ran |
+| reltol 2e-4 | 55,196 | +0.42 mV | ran |
+| reltol 3e-4 | 49,384 | +0.56 mV | ran |
+| reltol 3e-4, 4 ns cap | 50,999 | +0.55 mV | ran |
+| reltol 5e-4 | | | stopped at 14.52 us, no cause recorded |
+| reltol 5e-4, 3 ns cap | 50,308 | +1.37 mV | ran |
+| reltol 1e-3, 2 ns cap | 46,882 | +2.69 mV | ran |
+| chgtol 1e-13 | | | stopped at 9.52 us, no cause recorded |
+| chgtol 1e-15 | 105,261 | -0.49 mV | ran |
+| trapezoidal | 52,842 | -0.31 mV | ran |
+| trapezoidal, trtol 14 | 46,812 | -0.10 mV | ran |
+| trapezoidal, reltol 1.5e-4 | 47,145 | -0.22 mV | ran |
+| trapezoidal, reltol 2e-4 | | | stopped at 9.52 us, no cause recorded |
+| trapezoidal, reltol 3e-4 | | | stopped at 3.52 us, no cause recorded |
+| trapezoidal, reltol 1e-3, chgtol 1e-16 | | | stopped at 4.52 us, node vrefp |
+| trapezoidal, reltol 1e-3, chgtol 1e-17 | 51,603 | +0.27 mV | ran |
+| trapezoidal, reltol 1e-3, chgtol 3e-17 | | | stopped at 19.52 us, no cause recorded |
+
+Every stop fell 15 to 22 ns after a clk fall, where the phase-2 delay ramp crosses the threshold
+of its driver after steps of 2 to 3.3 ns. With itl4 raised from 10 to 50 a stopping run took the
+same iterations and stopped at the same point, so the stop is not an iteration limit. With
+linear 75 fF capacitors in place of the MOS delay capacitors the trapezoidal run at reltol 3e-4
+stopped at 8.52 us in place of 3.52 us. The output changes stay below 3 mV (0.004 LSB), so
+accuracy does not bind. The fastest settings that ran cut the iterations by 30 to 33 %, less than
+the factor of 2.3 that the 8-minute budget needs, and each lies within a factor of two of a
+setting that stops in 20 cycles. Whole conversions stopped before at such margins (sections 13,
+25 and 26), so none was taken, and the conversion deck keeps Gear, reltol 1e-4, trtol 7 and the
+5 ns cap.
+
+## 29 Control logic's first constraints and reports
+
+The first constraints bounded the static range and trim pins by a maximum delay of 100 ns alone.
+OpenSTA then added the 990 ns output delay of trim_sel and gain_sel, taken against the clk fall,
+to that bound, which gave −890 ns of setup slack, and check_setup listed 21 inputs and 8 outputs
+as unconstrained. The static pins are now timed as host inputs on the clk rise, with one false
+path from the two sign pins to the two plate outputs that they select. The flow bench first
+parsed the whole openroad log and stopped on a line of the form `corner = slow`, so its figures
+now go to a file of their own. Counting fanout violations with `sta::max_fanout_violation_count`
+crashed openroad on the final database with one Liberty loaded, so the violators are counted
+from `report_check_types -violators` instead.
+
+## 30 Error model against the transistors
+
+The first agreement run at typical read +0.483 LSB against a limit of ±0.5 LSB (model −0.233,
+transistors −0.716, code 224 in both). The transistors step about 1.4 mV lower in every cycle
+than the model, about 3 fC of charge a cycle, because the model's cycle testbench drives the
+core's phases from bench sources and so misses the phase generator's own edges and skews. The
+remedy is to drive that testbench through gr_clockgen, or to take the injection term from the
+phase generator's waveforms. The trim plates C_T and C_G read 44.6 fF against C_R/16 = 43.9 fF,
+because each carries 0.73 fF of lane wiring to T, so trim_os overcorrects by 1.6 % of the offset
+(0.14 LSB at −8.5 LSB). A strobed ramp for the comparator's offset took 35 s of the model's
+60-second budget, so it was replaced by the DC balance point of the preamplifier, which leaves
+out the latch's own offset. `.meas` keeps seven digits, 1 µV on a 1.5 V level, which is too
+coarse for the drift figures, so the levels are read as offsets from one VCM reading.

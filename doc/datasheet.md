@@ -1,0 +1,161 @@
+# guerun datasheet
+
+guerun is an 8-bit switched-capacitor integrating ADC for IHP SG13G2, delivered as a hard macro
+built from sg13_hv devices. It converts 0 V to 2.56 V or a fraction of it, selected by the input
+capacitor alone, so one converter serves sensors of nine different spans without an amplifier in
+front. It runs from an analog supply of 3.0 V to 3.6 V and a logic supply of 1.08 V to 1.32 V
+between −40 °C and 85 °C, and a conversion takes 256 cycles of a 1 MHz clock. Offset and
+reference gain are trimmed through static pins, and the integrator's levels before and after a
+conversion can be read at the analog test pin ATB.
+
+## 1 Pins
+
+The pins are listed in the following table.
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| VDDA | supply | | analog supply, 3.0 V to 3.6 V |
+| VDDD | supply | | logic supply, 1.08 V to 1.32 V |
+| VSS | supply | | ground of both supplies |
+| VIN | in | analog | input, 0 V to the span of the selected range, from a source of up to 1 kΩ |
+| VREFP | in | analog | reference, 2.56 V |
+| VREFN | in | analog | reference ground and input zero, 0 V |
+| IBIAS | in | analog | bias current, 10 µA into the macro |
+| ATB | out | analog | integrator output while no conversion runs and atb_en is high, load up to 10 pF |
+| clk | in | VDDD | 1 MHz clock, 50 % duty cycle |
+| rst_n | in | VDDD | asynchronous reset, active low |
+| start | in | VDDD | sampled on the clk rise; held high for back-to-back conversions |
+| range[3:0] | in | VDDD | input range, static during a conversion |
+| trim_os[8:0] | in | VDDD | offset trim, sign in bit 8, static |
+| trim_cr[6:0] | in | VDDD | reference gain trim, sign in bit 6, static |
+| atb_en | in | VDDD | connects the integrator to ATB between conversions |
+| code[7:0] | out | VDDD | result, valid from the done pulse until the next one |
+| done | out | VDDD | one-cycle pulse after the last cycle |
+| busy | out | VDDD | high while a conversion runs |
+
+## 2 Timing
+
+A conversion starts at the first clk rise that finds start high. Cycle 0 resets the integrator
+and forces its decision to 0, cycles 1 to 255 integrate, and done pulses for one clock period
+256 cycles after the start edge, with the code. busy is high from the start edge until done.
+The waveforms are shown below.
+
+```
+clk      _|‾‾‾‾|____|‾‾‾‾|____|‾‾‾‾|____ ... _|‾‾‾‾|____|‾‾‾‾|____
+start    ‾‾‾‾‾‾‾‾‾‾‾‾\____________________ ...
+busy     _|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾|__________
+cycle      | 0 (reset) | 1        | 2     ...    | 255   |
+done     ______________________________ ... _________|‾‾‾‾‾‾‾‾‾|__
+code     ==============( previous )==== ... =========X( new )=====
+```
+
+Within a cycle phase 1 holds the input on the selected input capacitors while clk is high, and
+phase 2 moves their charge into the integrator while clk is low. The comparator is strobed at
+the clk rise, once the phase-2 switches have opened, and the phase-1 switches close 17 ns to 22
+ns later. At the clk fall the phase-1 switches open, and the phase-2 switches close after a
+non-overlap of 15 ns to 27 ns (clockgen testbench at six supply and process conditions). The
+logic samples the decision at the clk fall and launches the reference and trim plate controls
+there.
+
+## 3 Transfer function
+
+In every cycle k the integrator gains the charge C_I·(VIN − VREFN) and, when the decision d_k of
+the integrator output against VCM was 1, loses C_R·(VREFP − VREFN). The code is the number of
+cycles that removed the reference. The ideal code of range k with span S_k is
+
+    code = ⌈255·VIN/S_k⌉,  clamped to 0 … 255,  1 LSB = S_k/255
+
+The integrator level V_256 left after the last cycle holds the fraction of a code that the count
+misses. The transfer error used throughout this datasheet is
+
+    e = (255/256)·(code + (V_256 − V_0)/V_step) − 255·VIN/S_k,   V_step = V_R·C_R/C_O = 0.853 V
+
+where V_0 is the level after the reset. An error |e| < 1 means that the code is at most one code
+from the ideal one.
+
+## 4 Ranges
+
+The input capacitor C_I is chosen by range[3:0] from groups of a 350 fF unit, with C_R = 2 units
+and C_O = 6 units. The ranges are listed in the following table. Codes 9 to 15 select range 0.
+
+| range | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|---|
+| gain C_I/C_R | 1 | 1.5 | 2 | 3 | 4 | 6 | 8 | 12 | 16 |
+| C_I (units) | 2 | 3 | 4 | 6 | 8 | 12 | 16 | 24 | 32 |
+| span (V) | 2.560 | 1.707 | 1.280 | 0.853 | 0.640 | 0.427 | 0.320 | 0.213 | 0.160 |
+| LSB (mV) | 10.04 | 6.69 | 5.02 | 3.35 | 2.51 | 1.67 | 1.25 | 0.84 | 0.63 |
+
+For a signal of span Δ, the range one step below the ideal gain 2.56 V/Δ is used, which loses
+no span and at most 1 bit for 80 mV ≤ Δ ≤ 2.56 V (`model.ranges.select`).
+
+## 5 Trim
+
+All input units, C_R and both trim capacitors share one summing node, so the offset is the same
+on every range and the range gains are capacitor ratios. One offset trim and one reference gain
+trim therefore serve all nine ranges. Their resolution and range are listed in the following
+table.
+
+| pin | mechanism | step | range |
+|---|---|---|---|
+| trim_os | C_T = C_R/16 moved in M of the 256 cycles (M = bits 7:0) | 1/16 LSB | ±15.9 LSB |
+| trim_cr | C_G = C_R/16 moved with the reference in k of 64 reference cycles (k = bits 5:0) | 1/1024 of C_R (0.098 %) | ±6.2 % |
+
+Sign bit 1 of trim_os lowers the code, and sign bit 0 of trim_cr enlarges C_R and lowers the code.
+The trim runs once at test, in these steps:
+
+1. Set trim_os and trim_cr to 0 and atb_en high.
+2. Convert 20 LSB on range 8 (12.55 mV). Read code, and read V_0 at ATB before start and V_256 at
+   ATB after done. The transfer error of this conversion is the offset in LSB.
+3. Convert 224 LSB on range 0 (2.249 V) and read the same three values. Its error, less the
+   offset, gives the gain error.
+4. Set trim_os to the offset over 1/16 LSB and trim_cr to the gain error over 1/1024, both
+   rounded, with their signs.
+5. Check range 0 at 2.5 LSB and at 252.5 LSB. Both errors must lie within ±1 LSB.
+
+A conversion whose residue (V_256 − V_0)/V_step leaves −1.06 … 1.06, or whose code reaches 0 or
+255, has overloaded, and the procedure then stops without setting a pin. The procedure is
+`model.trim.trim`, the same function on the model and on the transistors.
+
+## 6 Characteristics
+
+The rows of the specification are listed in the following table, with their limits and the
+figure at each corner. Each figure names its netlist and the run that made it. Extracted means
+the drawn integrator core extracted with its wiring capacitance and the other cells from their
+schematics, and CI means the whole of `.ci/run` on a clean clone of commit cc85d35. The margin
+is the distance from the worst corner to the nearest limit.
+
+| row | limit | typical | slow | fast | margin | source, run |
+|---|---|---|---|---|---|---|
+| conversion error, mid-scale, untrimmed (LSB) | ±2 | −0.67 | −0.32 | −1.08 | 0.92 | extracted, CI |
+| code error after trim, range 0, 2.5 and 252.5 LSB (LSB) | ±1 | −0.10, +0.12 | −0.12, +0.10 | −0.12, +0.11 | 0.88 | extracted, CI |
+| gain of ranges 1 to 8 against range 0, mean ± 3σ of 30 (%) | ±0.2 | 0.092 to 0.124 | | | 0.076 | extracted, CI |
+| offset before trim, mean ± 3σ of 30 (mV, stretch) | ±10 | −10.9 | | | −0.9 (missed) | extracted, CI |
+| integrator settling to 0.1 % (ns) | ≤ 400 | 214.9 | 236.8 | 194.1 | 163 | extracted, CI |
+| integrator phase margin, phase 2 (deg) | ≥ 60 | 91.4 | 95.3 | 88.9 | 28.9 | extracted, CI |
+| comparator decision at ±1 mV (ns) | ≤ 50 | 0.91 | 0.98 | 0.89 | 49.0 | schematic, CI |
+| supply current (mA) | ≤ 0.4 | 0.216 | 0.210 | 0.225 | 0.175 | extracted, CI |
+
+## 7 Supply current and conversion time
+
+The macro draws 0.216 mA at typical from VDDA, VDDD and IBIAS together over a conversion (0.210
+mA at slow and 0.225 mA at fast, extracted, CI), of which the bias input is 0.010 mA. A
+conversion takes 256 µs at 1 MHz from the start edge to done, and back-to-back conversions
+follow every 256 cycles.
+
+## 8 Curves
+
+One conversion at typical is shown below, with 1.28 V on range 0 (extracted, conversion
+testbench).
+The integrator ramps up by the input charge in every cycle and steps down by V_step when the
+decision removes the reference.
+
+![conversion](conversion_waveform.png)
+
+The integrator's settling to a full-scale step on range 8 at the slow corner is shown below
+(extracted, settling testbench).
+
+![settling](settling_step.png)
+
+The drawn integrator core, 192.3 µm by 278.2 µm, is shown below.
+
+![layout](gr_integrator_layout.png)
