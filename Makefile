@@ -85,6 +85,8 @@ YIELD_SEED    ?= 21
 YIELD_CORNER  ?= typical
 YIELD_JOBS    ?= 4
 
+# a failed sample is counted, and the target still fails
 model-yield:
-	signoff sim $(CONFIG) model --corner $(YIELD_CORNER) --samples $(YIELD_SAMPLES) --seed $(YIELD_SEED) --out build/model-yield -j $(YIELD_JOBS)
-	$(PYTHON) benches/model_yield.py build/model-yield $(YIELD_SAMPLES)
+	signoff sim $(CONFIG) model --corner $(YIELD_CORNER) --samples $(YIELD_SAMPLES) --seed $(YIELD_SEED) \
+	    --out build/model-yield -j $(YIELD_JOBS); status=$$?; \
+	$(PYTHON) benches/model_yield.py build/model-yield $(YIELD_SAMPLES) && exit $$status

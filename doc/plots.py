@@ -5,8 +5,11 @@
 """Usage: python3 doc/plots.py [SIGNOFF_RUN_FOLDER]
 
 Reads the waveforms that the conversion and settling decks write into a signoff
-run folder (default build/signoff/guerun) and writes small PNG files into doc/.
+run folder (default build/signoff/guerun), reruns the model's block testbenches
+of its first typical sample, and writes small PNG files into doc/.
 """
+
+import os
 
 import sys
 from pathlib import Path
@@ -79,10 +82,43 @@ def settling(run):
     plt.close(figure)
 
 
+def model_errors(run):
+    from model.error import ErrorModel, error_lsb
+    from model.parameters import measure
+    from model.ranges import RANGES, V_REF
+    from model.trim import trim
+
+    sample = run / "spec" / "model" / "typical_sample_1"
+    os.environ.update({"SIGNOFF_HEADER": str(sample / "header.spice"),
+                       "SIGNOFF_NETLIST": str(sample / "cells.spice"),
+                       "SIGNOFF_DIR": str(sample), "SIGNOFF_VDD": "3.3",
+                       "SIGNOFF_VDDD": "1.2", "SIGNOFF_TEMP": "27", "SIGNOFF_SEED": "1",
+                       "SPICE_USERINIT_DIR": str(run / "spice")})
+    model = ErrorModel(measure(OUT.parent / "build" / "plots" / "blocks"), vrefp=V_REF * 1.02, seed=1)
+    result = trim(model)
+    inputs = np.arange(2.5, 253.0, 2.0)
+    figure, axes = plt.subplots(figsize=SIZE)
+    for entry in RANGES:
+        errors = [error_lsb(model.convert(entry.code, x * entry.lsb, result.trim_os, result.trim_cr),
+                            entry.code, x * entry.lsb) for x in inputs]
+        axes.plot(inputs, errors, linewidth=0.8, label=f"range {entry.code}")
+    axes.axhline(1.5, color="grey", linewidth=0.6)
+    axes.axhline(-1.5, color="grey", linewidth=0.6)
+    axes.set_xlabel("input (LSB of the range)")
+    axes.set_ylabel("code error after trim (LSB)")
+    axes.set_title("Code error after trim, nine ranges, typical sample 1 (model)")
+    axes.legend(fontsize=6, ncol=3, loc="lower right")
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "model_code_error.png", dpi=DPI)
+    plt.close(figure)
+
+
 def main():
     run = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "guerun"
     conversion(run)
     settling(run)
+    model_errors(run)
     return 0
 
 

@@ -98,7 +98,7 @@ class ErrorModel:
 
             # bottom-plate charge, phase 1 level minus phase 2 level
             q_input = c_in * (v_in - self.vrefn)
-            q_reference = -c_r * v_r if decision else 0.0
+            q_reference = -c_r * v_r + p.q_reference if decision else 0.0
             q_gain_trim = 0.0
             if decision:
                 if cr_dither.enable():

@@ -43,6 +43,9 @@ FIXTURE_COMPARATOR = "XCMP   {comparator_in} vcm strobe dec nbias vdda 0 gr_comp
 FIXTURE_CORE = """XDUT   vin vrefp vrefn {vcm_pin} vout atb p1e p1eb p2e p2eb p1d p1db p2d p2db rs rsb
 + s0 s0b s1 s1b s2 s2b s3 s3b s4 s4b s5 s5b rpb rrn ctpb ctn cgpb cgn atbs atbsb
 + nbias ncasc pbias pcasc vdda 0 gr_integrator"""
+FIXTURE_CLOCKGEN = """XCLK   clk run rst ref_on trim_sel os_neg gain_sel cr_neg sel0 sel1 sel2 sel3 sel4 sel5
++ atb_en dec decd strobe p1e p1eb p2e p2eb p1d p1db p2d p2db rs rsb s0 s0b s1 s1b s2 s2b s3 s3b
++ s4 s4b s5 s5b rpb rrn ctpb ctn cgpb cgn atbs atbsb vdda vddd 0 gr_clockgen"""
 
 # control pins at rest: phase 1 closed, C_O reset, range 0, trims on VREFN
 REST = {
@@ -54,10 +57,12 @@ REST = {
 }
 
 
-def fixture(comparator_in="vout", vcm_pin="vcm", core=True):
+def fixture(comparator_in="vout", vcm_pin="vcm", core=True, clockgen=False):
     lines = [FIXTURE_BIAS, FIXTURE_COMPARATOR.format(comparator_in=comparator_in)]
     if core:
         lines.append(FIXTURE_CORE.format(vcm_pin=vcm_pin))
+    if clockgen:
+        lines.append(FIXTURE_CLOCKGEN)
     return "\n".join(lines)
 
 
@@ -259,54 +264,68 @@ def comparator_offset(folder):
 # ------------------------------------------------------------------------------
 # Cycle transient
 # ------------------------------------------------------------------------------
-EARLY_EDGE = 1e-9
-LATE_EDGE = 3e-9
+# The logic's outputs change about 3 ns after a clk edge: 1 ns in each bridge and
+# in the co-simulation, and 0.2 ns of rise.
+PERIOD = 1e-6
+LOGIC_DELAY = 3e-9
+LOGIC_EDGE = 0.2e-9
+CLOCK_EDGE = 1e-9
+LOGIC_OHMS = 2e3
+CLOCK_LOAD = 50e-15
+TOP = ROOT / "analog" / "guerun.spice"
+
+# phase generator inputs of range 0 with both trims at zero
+LOGIC_STATIC = {"run": 1, "trim_sel": 1, "os_neg": 0, "gain_sel": 0, "cr_neg": 0, "atb_en": 1,
+                **{f"sel{group}": int(group < 2) for group in range(GROUPS)}}
 
 
-def windows_pwl(windows, edge, invert=False, stop=CYCLES_RUN * 1e-6):
-    """PWL text of a 0/1 level that is 1 inside each (start, end) window."""
-    low, high = (1, 0) if invert else (0, 1)
-    level = high if windows and windows[0][0] <= 0 else low
+def logic_pwl(windows, stop=CYCLES_RUN * PERIOD):
+    """PWL text of a logic level that is high inside each (start, end) window."""
+    level = 1 if windows and windows[0][0] <= 0 else 0
     points = [(0.0, level)]
     for start, end in windows:
         if start > 0:
-            points += [(start, low), (start + edge, high)]
-        points += [(end, high), (end + edge, low)]
-    points.append((stop + 1e-6, low))
-    return " ".join(f"{time:.6g} {{vdd*{value}}}" for time, value in points)
+            points += [(start, 0), (start + LOGIC_EDGE, 1)]
+        points += [(end, 1), (end + LOGIC_EDGE, 0)]
+    points.append((stop + PERIOD, 0))
+    return " ".join(f"{time:.6g} {{vddd*{value}}}" for time, value in points)
 
 
-def cycle_sources(reference_cycles):
-    """Phase sources of the cycle deck, with the timing of the clock generator."""
-    period = 1e-6
-    phase1 = [(0 if k == 0 else k * period + 20e-9, k * period + 500e-9) for k in range(CYCLES_RUN)]
-    late1 = [(0 if k == 0 else k * period + 25e-9, k * period + 505e-9) for k in range(CYCLES_RUN)]
-    phase2 = [(k * period + 520e-9, k * period + 1000e-9) for k in range(CYCLES_RUN)]
-    late2 = [(k * period + 525e-9, k * period + 1005e-9) for k in range(CYCLES_RUN)]
-    reset = [(0, 500e-9)]
-    strobe = [(k * period + 5e-9, k * period + 500e-9) for k in range(1, CYCLES_RUN)]
-    reference = [late2[k] for k in reference_cycles]
-    negative_rail = sorted(late1 + [late2[k] for k in range(CYCLES_RUN) if k not in reference_cycles])
+def top_wire_loads():
+    """The estimated wire loads between cells of the converter's top level."""
+    text = TOP.read_text()
+    loads = re.findall(r"^(C\w+)\s+(\w+)\s+vss\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)
+    if not loads:
+        raise BenchError(f"{TOP} holds no wire loads")
+    return "\n".join(f"{name} {net} 0 {value}" for name, net, value in loads)
 
-    waves = {
-        "p1e": (phase1, EARLY_EDGE, False), "p1eb": (phase1, EARLY_EDGE, True),
-        "p2e": (phase2, EARLY_EDGE, False), "p2eb": (phase2, EARLY_EDGE, True),
-        "p1d": (late1, LATE_EDGE, False), "p1db": (late1, LATE_EDGE, True),
-        "p2d": (late2, LATE_EDGE, False), "p2db": (late2, LATE_EDGE, True),
-        "rs": (reset, EARLY_EDGE, False), "rsb": (reset, EARLY_EDGE, True),
-        "strobe": (strobe, EARLY_EDGE, False),
-        "rpb": (reference, LATE_EDGE, True), "rrn": (negative_rail, LATE_EDGE, False),
-    }
-    lines = []
-    for net, (windows, edge, invert) in waves.items():
-        lines.append(f"V{net} {net}_src 0 pwl({windows_pwl(windows, edge, invert)})")
-        lines.append(f"R{net} {net}_src {net} 200")
-    static = {net: level for net, level in REST.items() if net not in waves}
-    return "\n".join(lines) + "\n" + static_controls(static)
+
+def logic_sources(reference_cycles):
+    """The phase generator's logic inputs: clk, run, rst and ref_on as the logic
+    drives them, and the static pins of range 0 with zero trims."""
+    half = PERIOD / 2
+    reset = [(0, PERIOD + LOGIC_DELAY)]
+    reference = [(k * PERIOD + half + LOGIC_DELAY, (k + 1) * PERIOD + half + LOGIC_DELAY)
+                 for k in reference_cycles]
+    lines = [
+        "VDDD   vddd 0 {vddd}",
+        f"VCLK   clk_src 0 pulse({{vddd}} 0 {half:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} "
+        f"{half - CLOCK_EDGE:g} {PERIOD:g})",
+        f"RCLK   clk_src clk {LOGIC_OHMS:g}",
+        f"CCLK   clk 0 {CLOCK_LOAD:g}",
+    ]
+    for net, windows in (("rst", reset), ("ref_on", reference)):
+        lines.append(f"V{net} {net}_src 0 pwl({logic_pwl(windows)})")
+        lines.append(f"R{net} {net}_src {net} {LOGIC_OHMS:g}")
+    for net, level in LOGIC_STATIC.items():
+        lines.append(f"V{net} {net}_src 0 dc {{vddd*{level}}}")
+        lines.append(f"R{net} {net}_src {net} {LOGIC_OHMS:g}")
+    return "\n".join(lines) + "\n" + top_wire_loads()
 
 
 def cycle(folder):
-    """Integrator output, VG and VCM at the phase ends of eight cycles."""
+    """Integrator output, VG and VCM at the phase ends of eight cycles, with the
+    core's phases and plate controls from the phase generator."""
     # meas keeps seven digits, so levels are read as offsets from one VCM reading
     quiet_end = (REFERENCE_CYCLE - 1) * 1000 + 995
     measures = [f"meas tran vcm_ref find v(vcm) at={quiet_end}n",
@@ -314,6 +333,7 @@ def cycle(folder):
                 "let vg_dev = v(xdut.vg) - vcm_ref",
                 "let cm_dev = v(vcm) - vcm_ref",
                 "let v_reference = v(vrefp) - v(vrefn)",
+                "let v_input = v(vin) - v(vrefn)",
                 "meas tran reset_dev find out_dev at=490n"]
     for k in range(CYCLES_RUN):
         measures += [
@@ -323,13 +343,13 @@ def cycle(folder):
             f"meas tran cm2_{k} find cm_dev at={k * 1000 + 995}n",
         ]
     measures.append(f"meas tran vr_ref find v_reference at={REFERENCE_CYCLE * 1000 + 995}n")
-    measures.append(f"meas tran vin_kick find v(vin) at={KICK_CYCLE * 1000 + 495}n")
+    measures.append(f"meas tran vin_kick find v_input at={KICK_CYCLE * 1000 + 495}n")
     names = [line.split()[2] for line in measures if line.startswith("meas")]
 
     control = (".control\nset num_threads=1\n"
                "save v(vout) v(xdut.vg) v(vcm) v(vrefp) v(vrefn) v(vin)\n"
                f"tran 1n {CYCLES_RUN}u 0 5n\n" + "\n".join(measures) + "\nquit\n.endc")
-    middle = fixture() + "\n" + cycle_sources([REFERENCE_CYCLE])
+    middle = fixture(clockgen=True) + "\n" + logic_sources([REFERENCE_CYCLE])
     text = run_deck("cycle", folder, middle, tail=control, parameters={"kick_v": KICK_V})
     values = figures(text, names, "cycle")
 
@@ -357,6 +377,7 @@ class Parameters:
     v_reset: float          # reset level V_0
     q_reset: float          # charge left on C_O when the reset opens
     q_injection: float      # switch charge a cycle, offset and VCM terms removed
+    q_reference: float      # further switch charge of a cycle that moves C_R
     vcm_shift: float        # VCM at the end of phase 1 above VCM at the end of phase 2, no kick
     vcm_per_coulomb_rise: float   # extra shift a coulomb of rising phase-1 kick
     vcm_per_coulomb_fall: float   # the same for a falling kick
@@ -379,6 +400,9 @@ def ota_input(ota, level):
 def measure(folder):
     """Run every block deck in folder and reduce its figures to Parameters."""
     _, netlist = environment()
+    if not re.search(r"^\.subckt\s+gr_clockgen\s", Path(netlist).read_text(),
+                     re.IGNORECASE | re.MULTILINE):
+        raise BenchError(f"netlist {netlist} holds no gr_clockgen, which the cycle deck needs")
     units = unit_counts(netlist)
     if any(units[f"bin{group}"] == 0 for group in range(GROUPS)) or units["bref"] == 0 or units["co"] == 0:
         raise BenchError(f"netlist {netlist} lacks capacitor units: {units}")
@@ -404,23 +428,27 @@ def measure(folder):
     cm1 = [run[f"cm1_{k}"] for k in range(CYCLES_RUN)]
 
     # Every cycle obeys C_O·ΔV = q_plates + C_sum·(VG - VCM1) + C_O·ΔVG + q_inj.
-    # Cycles 2 to 4 move no plate and give q_inj for a first C_O, and the
-    # reference cycle then gives C_O.
+    # Cycles 2 to 4 move no plate and give q_inj for a first C_O, the input cycle
+    # then gives C_O, and the reference cycle the charge that moving C_R adds.
     quiet = range(2, REFERENCE_CYCLE)
 
-    def injection(c_o):
-        return sum(c_o * (out[k] - out[k - 1]) - c_sum * (vg[k] - cm1[k]) - c_o * (vg[k] - vg[k - 1])
-                   for k in quiet) / len(quiet)
+    def moved(k, c_o):
+        return c_o * (out[k] - out[k - 1]) - c_sum * (vg[k] - cm1[k]) - c_o * (vg[k] - vg[k - 1])
 
-    k = REFERENCE_CYCLE
+    def injection(c_o):
+        return sum(moved(k, c_o) for k in quiet) / len(quiet)
+
+    k = KICK_CYCLE
+    c_input = plates["bin0"] + plates["bin1"]
     c_o = units["co"] * (UNIT_MIN + UNIT_MAX) / 2
     for _ in range(4):
         q_injection = injection(c_o)
-        c_o = ((-plates["bref"] * v_ref + c_sum * (vg[k] - cm1[k]) + q_injection)
+        c_o = ((c_input * run["vin_kick"] + c_sum * (vg[k] - cm1[k]) + q_injection)
                / (out[k] - out[k - 1] - (vg[k] - vg[k - 1])))
     q_injection = injection(c_o)
     if not 0.8 * units["co"] * UNIT_MIN <= c_o <= 1.2 * units["co"] * UNIT_MAX:
         raise BenchError(f"C_O reads {c_o * 1e15:.1f} fF for {units['co']} units")
+    q_reference = moved(REFERENCE_CYCLE, c_o) + plates["bref"] * v_ref - q_injection
 
     # offset of the core's OTA at the level of the quiet cycles
     level = out[REFERENCE_CYCLE - 1]
@@ -438,7 +466,8 @@ def measure(folder):
 
     return Parameters(plates=plates, units=units, c_o=c_o, c_sum=c_sum, ota=ota,
                       ota_offset=ota_offset, v_ota=level, v_reset=run["v_reset"],
-                      q_reset=q_reset, q_injection=q_injection, vcm_shift=shift,
+                      q_reset=q_reset, q_injection=q_injection, q_reference=q_reference,
+                      vcm_shift=shift,
                       vcm_per_coulomb_rise=rise, vcm_per_coulomb_fall=fall, vcm=vcm,
                       comparator_offset=comparator,
                       temperature=float(os.environ.get("SIGNOFF_TEMP", "27")))

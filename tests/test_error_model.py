@@ -9,7 +9,8 @@ from pathlib import Path
 import pytest
 
 from model.error import ErrorModel, error_lsb
-from model.parameters import BenchError, Parameters, figures, unit_counts
+from model.parameters import (BenchError, Parameters, figures, logic_pwl, top_wire_loads,
+                              unit_counts)
 from model.ranges import CODES, GROUP_UNITS, NARROWEST, RANGES, V_REF, WIDEST
 from model.trim import trim
 
@@ -24,7 +25,7 @@ def ideal(**changes):
     plates |= {"bref": C_R, "btrim": C_R / 16, "bgain": C_R / 16}
     values = dict(plates=plates, units={}, c_o=3 * C_R, c_sum=sum(plates.values()),
                   ota=[(0.0, 0.0), (3.3, 0.0)], ota_offset=0.0, v_ota=1.65, v_reset=1.65,
-                  q_reset=0.0, q_injection=0.0, vcm_shift=0.0, vcm_per_coulomb_rise=0.0,
+                  q_reset=0.0, q_injection=0.0, q_reference=0.0, vcm_shift=0.0, vcm_per_coulomb_rise=0.0,
                   vcm_per_coulomb_fall=0.0, vcm=1.65, comparator_offset=0.0)
     values.update(changes)
     return Parameters(**values)
@@ -49,6 +50,14 @@ def test_charge_offset_gives_its_code_error_on_every_range(lsb):
     model = ErrorModel(ideal(q_injection=lsb * LSB_CHARGE), noise=False)
     for entry in (WIDEST, NARROWEST):
         assert error(model, entry, 128.5) == pytest.approx(lsb, abs=1e-6)
+
+
+def test_reference_cycle_charge_scales_with_the_code():
+    model = ErrorModel(ideal(q_reference=-0.01 * C_R * V_REF), noise=False)
+    v_in = 224 * WIDEST.lsb
+    reading = model.convert(WIDEST.code, v_in)
+    expected = -(CODES / 256) * 0.01 * reading["code"]
+    assert error_lsb(reading, WIDEST.code, v_in) == pytest.approx(expected, rel=1e-6)
 
 
 def test_ota_offset_moves_charge_on_all_of_t():
@@ -159,6 +168,17 @@ def test_unit_counts_follow_the_netlist(tmp_path):
 
     short = schematic.replace("XCI5_15 top bin5 cap_cmim w=15.22u l=15.22u\n", "")
     assert unit_counts(_write(tmp_path, short))["bin5"] == 15
+
+
+def test_reset_window_from_time_zero_holds_high():
+    points = logic_pwl([(0, 1.003e-6)]).split()
+    assert points[:2] == ["0", "{vddd*1}"]
+    assert points[2:6] == ["1.003e-06", "{vddd*1}", "1.0032e-06", "{vddd*0}"]
+
+
+def test_top_wire_loads_reach_the_cycle_deck():
+    loads = {line.split()[1]: line.split()[3] for line in top_wire_loads().splitlines()}
+    assert loads["vcm"] == "80f" and loads["strobe"] == "15f"
 
 
 def test_netlist_without_core_fails(tmp_path):

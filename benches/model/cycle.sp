@@ -24,4 +24,3 @@ CIN    vin 0 2p
 
 CATB   atb 0 10p
 RATB   atb 0 10meg
-CDEC   dec 0 25f

@@ -107,13 +107,16 @@ step, or whose code saturates, raises `OverloadError` and sets no pin.
 
 Every bench simulates the drawn integrator core as extracted, with its wiring capacitance and
 with parallel fingers merged, and the other cells from their schematics with estimated wire
-loads. The logic is co-simulated in Icarus where it acts. No figure comes from the error model,
-which is not built yet. The run named CI is the whole of `.ci/run` on a clean clone of commit
+loads. The logic is co-simulated in Icarus where it acts. The rows marked model come from the
+error model, whose parameters are measured by short testbenches on the same netlists at the same
+corner and sample (error model note). The run named CI is the whole of `.ci/run` on a clean clone of commit
 cc85d35, which ran `signoff run signoff/guerun_core.toml` and then `signoff run
 signoff/guerun.toml`. signoff reports these rows as met on the schematic, because the cells
 other than the core have no layout. The runs named schematic are `signoff sim
 signoff/guerun.toml BENCH --corner CORNER` on the same cells with the core's schematic in place of
-its layout. The specification's rows are listed in the following table.
+its layout. The runs named sim are `signoff sim signoff/guerun.toml BENCH --corner CORNER` on the
+netlists of commit 8702c4f, with the model's cycle testbench driven through gr_clockgen as
+committed after it. The specification's rows are listed in the following table.
 
 | row | limit | typical | slow | fast | netlist, run |
 |---|---|---|---|---|---|
@@ -131,8 +134,36 @@ its layout. The specification's rows are listed in the following table.
 | core_settling (ns), guerun_core | ≤ 400 at slow | | 228.1 | | extracted (Magic's netlist), CI |
 | comparator_decision (ns) | ≤ 50 | 0.91 | 0.98 | 0.89 | schematic, CI |
 | clockgen_cross_nonoverlap (ns), VDDA 3.6 V | 10 to 40 | | 15.3 | | schematic, CI |
-| code_error_model, inl_widest, model_agreement | | | | | not built |
-| logic_bench, logic_reset, flow rows | | | | | not built |
+| code_error_model, 45 inputs a sample (LSB) | ±1.5 | -0.224 to +0.176 | -0.199 to +0.195 | -0.231 to +0.302 | model, sim (3 samples a corner) |
+| inl_widest, endpoint fit at every code (LSB) | ±0.5 | -0.058 to +0.067 | -0.057 to +0.080 | -0.055 to +0.074 | model, sim (3 samples a corner) |
+| model_agreement, model minus transistors at 224 LSB (LSB) | ±0.5 | -0.124 | -0.132 | -0.130 | model, sim, against the extracted conversions of the agreement bench (sim) |
+| logic_bench, failed checks of 1,015 conversions | 0 | 0 | | | RTL in Icarus, sim |
+| logic_reset, output bits unknown after reset | 0 | 0 | | | RTL in Icarus, sim |
+| flow_violations | 0 | 0 | | | routed logic, sim |
+| flow setup and hold slack, slow and fast Liberty, 5 % derate (ns) | ≥ 0 | setup 8.771 and 9.367, hold 0.375 and 0.128 | | | routed logic, sim |
+
+The error model keeps VREFP 2 % high, as the trimmed bench does, and runs the trim procedure on
+the model of each sample before it converts five inputs on each of the nine ranges. Its
+parameters come from four short testbenches (caps, ota, comparator_offset and cycle), and one
+run takes about 35 s at typical and fast and 48 s at slow. The cycle testbench drives the core
+through the real gr_clockgen, with the logic's inputs from sources of 0.2 ns edges through 2 kΩ. With one G5 unit left out of the netlist and the layout alike (fault
+missing_g5_unit), LVS still matched and range 7 read -10.75 LSB at 252.5 LSB (sim at typical, 2
+samples). The first model drove the core's phases from bench sources, and its agreement missed
+at fast by +0.836 LSB (design failures, section 30). Driven through gr_clockgen, the model reads
+-0.840, -0.496 and -1.262 LSB at 224 LSB against -0.716, -0.364 and -1.132 LSB on the
+transistors, and -0.747, -0.386 and -1.165 LSB at mid-scale against the conversion bench's
+-0.670, -0.322 and -1.082 LSB. The logic's self-checking testbench runs the controller around a cycle
+model of the analog part over 1,015 conversions on every range, with bad range codes, trims at
+both ends, back-to-back conversions and resets inside a conversion, and the planted fault
+first_decision_counted made it report 505 failures. The control logic was routed by the kit's
+stock OpenROAD flow with the slow and fast Liberty corners and a 5 % derate, as the flow note
+gives.
+
+`make model-yield` runs the model bench over many samples outside CI. Over 200 samples at
+typical it passed 198, with a worst code error after trim of 0.577 LSB and a worst INL of
+0.071 LSB. One sample overloaded its own trim check, and in one a testbench printed no figure
+(model of commit 8702c4f, design failures, section 31). The run over 1,000 samples has not been
+made.
 
 The drawn core passed DRC with zero errors and matched its schematic in LVS, and the planted
 fault g5_unit_in_g4 was caught by LVS (CI, guerun_core). It measures 192.3 µm by 278.2 µm and

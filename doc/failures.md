@@ -322,3 +322,20 @@ because each carries 0.73 fF of lane wiring to T, so trim_os overcorrects by 1.6
 60-second budget, so it was replaced by the DC balance point of the preamplifier, which leaves
 out the latch's own offset. `.meas` keeps seven digits, 1 µV on a 1.5 V level, which is too
 coarse for the drift figures, so the levels are read as offsets from one VCM reading.
+
+The model's cycle testbench now drives the core through the real gr_clockgen, with its logic
+inputs from sources of 0.2 ns edges through 2 kOhm, and a reference cycle carries a charge of
+its own (q_reference, about −1.1 fC at every corner). The charge lost in a cycle with no plate
+moving became −4.12 fC at typical, −2.06 fC at slow and −6.14 fC at fast, and the agreement
+reads −0.124, −0.132 and −0.130 LSB. The model now loses about 0.9 fC a cycle more than the
+transistors, which has not been traced.
+
+## 31 Trim yield of the model over 200 samples
+
+`make model-yield YIELD_SAMPLES=200` at typical (seed 21, model of commit 8702c4f) passed 198 of
+200 samples, with a worst code error after trim of 0.577 LSB and a worst INL of 0.071 LSB. The
+untrimmed offsets of the 198 had a mean of −0.12 LSB and a sigma of 5.06 LSB, from −11.9 to
++12.7 LSB, inside the trim range of ±15.9 LSB. One sample was rejected by the trim procedure
+itself, because its check conversion at 252.5 LSB on range 0 read code 255 and overloaded. In the
+other, the caps testbench printed no figure for the gain trim plate, so the sample gave no value.
+Neither cause has been traced yet, and both samples are counted as failed.

@@ -10,10 +10,11 @@ with T on the OTA's inverting input VG. Charge is conserved on T and VG through 
 
     C_O·(V_k+1 − V_k) = q_plates + C_sum·(VG_k+1 − VCM1_k) + C_O·(VG_k+1 − VG_k) + q_inj + q_noise
 
-    q_plates = C_I·(VIN − VREFN) − d_k·C_R·V_R·(1 ± e_k·C_G/C_R) ± t_k·C_T·V_R
+    q_plates = C_I·(VIN − VREFN) − d_k·(C_R·V_R·(1 ± e_k·C_G/C_R) − q_ref) ± t_k·C_T·V_R
 
 Here C_I is the sum of the selected groups G0 to G5, e_k and t_k are the cr_en and os_en
-dithers of `model/behaviour.py`, and V_R is VREFP − VREFN. VG_k+1 depends on V_k+1 through the
+dithers of `model/behaviour.py`, V_R is VREFP − VREFN, and q_ref is the switch charge that a
+cycle which moves C_R adds to that of every cycle, q_inj. VG_k+1 depends on V_k+1 through the
 OTA's finite gain, so each cycle is solved by three fixed-point steps. The code is the number of
 decisions, and the transfer error is read exactly as on the transistors,
 
@@ -29,11 +30,12 @@ parameter. All testbenches run at the corner and mismatch sample of the bench th
 |---|---|---|---|
 | capacitor ratios | q_plates, every range | G0 to G5, C_R, C_T, C_G to T, each with its extracted lane wiring | caps |
 | unit counts | checks the capacitances | MIM units on each plate and on C_O, counted in the netlist | netlist |
-| C_O | every step and the residue | C_O from the reference cycle | cycle |
+| C_O | every step and the residue | C_O from the input cycle | cycle |
 | charge transfer, finite gain | C_sum·VG and C_O·ΔVG | VG − VCM against output level | ota |
 | OTA offset | C_sum·VG | VG − VCM of the core at the quiet level | cycle |
 | total capacitance on T | C_sum | sum of the plates and T's other extracted wiring | caps, netlist |
 | switch charge injection | q_inj | remainder of the zero-input drift | cycle |
+| reference switch charge | q_ref | remainder of the reference cycle | cycle |
 | reset release | V_0 + q_reset/C_O | charge left on C_O when RST opens | cycle |
 | VCM between the phase ends | VCM1 | VCM shift with no kick, shift per coulomb of rising and of falling phase-1 kick | cycle |
 | comparator offset | threshold | preamplifier balance point | comparator_offset |
@@ -55,29 +57,37 @@ The testbenches are in `benches/model/`, and `model/parameters.py` writes each o
 corner's header (`$SIGNOFF_HEADER`) and the cells (`$SIGNOFF_NETLIST`), runs it in ngspice on one
 thread and reads its figures. Every deck places gr_bias, gr_comparator and gr_integrator in the
 same order, and the bench's own parts are never kit devices, so one seed draws the same mismatch
-in each deck. The core's offset read in the caps deck and in the cycle deck agreed to 0.1 µV on
-typical sample 1. The testbenches are listed in the following table.
+in each deck. Only the cycle deck holds gr_clockgen, and it comes after the other three, so its
+draws leave theirs unchanged. The model bench therefore needs all four cells. The testbenches are
+listed in the following table.
 
 | deck | cells | analysis | figures |
 |---|---|---|---|
 | caps | all three | AC at 1 kHz, 18 points | current into VCM across a 100 Ω sense resistor, each plate moved alone between a driven and a quiet node |
 | ota | gr_bias, gr_comparator, a schematic copy of the OTA | DC sweep of the output level | VG − VCM from 0.03 V to 3.15 V |
 | comparator_offset | gr_bias, gr_comparator | DC sweep of the input about VCM | input at which the preamplifier outputs balance |
-| cycle | all three | transient, 8 cycles | output, VG and VCM at the phase ends |
+| cycle | all four | transient, 8 cycles | output, VG and VCM at the phase ends |
 
-The cycle deck drives the core's phases from bench sources through 200 Ω, with 1 ns edges on
-the early phases and 3 ns on the late ones, at the timing of the phase generator (phase 1 from
-20 ns to 500 ns, phase 2 from 520 ns to 1000 ns, the late phases 5 ns after the early ones).
-Cycle 0 resets C_O, cycles 1 to 4 move no plate, cycle 5 subtracts the reference, cycle 6
-returns C_R to VREFN in phase 1 (a falling kick of 1.8 pC), and cycle 7 samples 2.4 V on range 0
-(a rising kick of 1.7 pC). The comparator is strobed in every cycle, so its kickback reaches VCM
-as in the converter. The measure prints seven digits, so every level is read as an offset from
-one VCM reading.
+The cycle deck drives the core through gr_clockgen, so the phases, the reset and the plate
+controls of C_R, C_T and C_G carry the phase generator's own edges and skews, and the comparator
+is strobed by it as in the converter. Its logic inputs come from bench sources through 2 kΩ with
+0.2 ns edges, 3 ns after the clk edge as the co-simulated logic drives them, and clk has 1 ns edges
+through 2 kΩ into 50 fF. clk is high for the first half of each 1 µs cycle, which is phase 1, and
+run stays high. The static pins select range 0 with both trims at zero, so C_T waits on VREFP and
+C_G on VREFN, each switched in both phases. The top level's estimated wire loads between the cells
+are read from the converter's netlist and placed as there. Cycle 0 resets C_O, cycles 1 to 4 move
+no plate, cycle 5 subtracts the reference, cycle 6 returns C_R to VREFN in phase 1 (a falling kick
+of 1.8 pC), and cycle 7 samples 2.4 V on range 0 (a rising kick of 1.7 pC). C_O comes from cycle
+7, with the measured C_I and the q_inj of the quiet cycles, and q_ref is what cycle 5 moves
+beyond C_R·V_R and q_inj. The measure prints seven digits, so every level is read as an offset
+from one VCM reading.
 
 The OTA's DC transfer is taken from a copy of the schematic amplifier, because the extracted core
 has no separate OTA. At DC the two are the same, since the extraction adds capacitance only. The
 copy draws its own mismatch, so only its shape is used, and the core's offset comes from the
-cycle deck. One run of the model bench, every deck with the model and the trim, takes 16 to 18 s.
+cycle deck. One run of the model bench, every deck with the model and the trim, takes about 35 s
+at the typical and fast corners and 53 s at the slow one, of which the cycle deck takes 27 s and
+44 s.
 
 ## 3 Figures
 
@@ -103,39 +113,65 @@ transistors'.
 The model leaves out these effects:
 
 * the junction capacitance of the top-plate switches in C_sum, about 0.3 % of it;
-* the charge injection of the trim switches, whose devices are 1 µm wide;
+* the further charge injection of a trim plate that moves, whose switches are 1 µm wide (the
+  charge of their edges with both trims at zero is in q_inj);
 * the comparator latch's own offset, divided by the preamplifier gain of 5 to 12;
-* the dependence of q_inj on the output level, which is taken at the level of the quiet cycles;
+* the dependence of q_inj and q_ref on the output level, which are taken at the levels of the
+  quiet cycles and of the reference cycle;
 * the VCM kick as two straight lines, one for rising and one for falling kicks, taken at
   1.7 pC and 1.8 pC;
-* the difference between the phase generator's edges and the bench sources of the cycle deck.
+* the logic's output delay, which the cycle deck takes as a fixed 3 ns.
 
 ## 5 Results
 
 The figures below come from the model with its parameters from the block testbenches, on the
 integrator core as extracted and the other cells from their schematics. The runs were
-`signoff sim CONFIG model --corner CORNER --samples 2 -j 1` with the model bench added to a copy
-of the configuration. They are listed in the following table.
+`signoff sim CONFIG model --corner CORNER --samples 3 -j 3`, with gr_clockgen added to the model
+bench's cells in a copy of the configuration. They are listed in the following table.
 
 | corner | sample | offset found (LSB) | gain error found (%) | error_lsb, lowest to highest | inl_lsb |
 |---|---|---|---|---|---|
-| typical | 1 | −8.47 | −2.011 | +0.095 to +0.341 | +0.051, −0.045 |
-| typical | 2 | −2.67 | −1.906 | −0.010 to +0.243 | +0.066, −0.044 |
-| slow | 1 | −7.32 | −2.009 | +0.091 to +0.329 | +0.066, −0.040 |
-| slow | 2 | −2.56 | −1.897 | −0.268 to +0.031 | +0.066, −0.046 |
-| fast | 1 | −9.52 | −2.002 | +0.087 to +0.203 | +0.056, −0.051 |
-| fast | 2 | −2.81 | −1.898 | −0.230 to +0.033 | +0.051, −0.048 |
+| typical | 1 | −8.93 | −2.067 | +0.069 to +0.176 | +0.056, −0.039 |
+| typical | 2 | −3.14 | −1.958 | −0.107 to +0.128 | +0.054, −0.055 |
+| typical | 3 | +9.41 | −2.136 | −0.224 to −0.028 | +0.067, −0.058 |
+| slow | 1 | −7.51 | −2.060 | +0.088 to +0.195 | +0.066, −0.040 |
+| slow | 2 | −2.73 | −1.957 | −0.165 to +0.076 | +0.068, −0.045 |
+| slow | 3 | +7.52 | −2.127 | −0.199 to +0.042 | +0.080, −0.057 |
+| fast | 1 | −10.31 | −2.069 | +0.173 to +0.302 | +0.058, −0.043 |
+| fast | 2 | −3.62 | −1.952 | −0.110 to +0.124 | +0.055, −0.046 |
+| fast | 3 | +10.98 | −2.140 | −0.231 to −0.059 | +0.074, −0.055 |
 
 C_T and C_G read 44.6 fF, 1.6 % above C_R/16, because each carries 0.73 fF of lane wiring to T.
-The trim procedure takes the nominal step, so trim_os overcorrects by 1.6 % of the offset
-(0.14 LSB at typical sample 1), which shows as the positive errors near zero in that sample.
+The trim procedure takes the nominal step, so trim_os overcorrects by 1.6 % of the offset, which
+shows as the positive errors near zero in the samples with a large negative offset.
 
-The agreement bench at typical (`signoff sim CONFIG agreement --corner typical`, no mismatch)
-read code 224 on both, a transfer error of −0.233 LSB from the model and −0.716 LSB from the
-transistors, so delta_lsb is +0.483 LSB against its limit of ±0.5 LSB. Cycle by cycle the
-transistor output steps about 1.4 mV lower than the model's (3 fC a cycle), in cycles with and
-without the reference alike. The cycle deck's bench phases are the likely cause, because the
-phase generator's own edges and skews are not in it. The slow and fast corners have not been run.
+The parameters of the cycle deck without mismatch, from runs of the model bench with
+`--samples 0` in the same copy of the configuration, are listed in the following table.
+
+| corner | C_O (pF) | q_inj (fC) | q_ref (fC) |
+|---|---|---|---|
+| typical | 2.113 | −4.12 | −1.11 |
+| slow | 2.321 | −2.06 | −1.21 |
+| fast | 1.905 | −6.14 | −1.05 |
+
+The agreement row compares the model with one transistor conversion at 224 LSB on the widest range,
+both trims at zero and nominal references. The model side below was computed as the agreement
+bench computes it, from the parameters of those runs. The transistor side comes from the
+agreement bench (`signoff sim signoff/guerun.toml agreement --corner CORNER`, extracted core) on
+the same netlists. The untrimmed mid-scale conversion at 1.28 V is shown as a second check; its
+transistor figures come from the conversion bench at each corner. The figures are listed in the
+following table.
+
+| corner | model at 224 LSB | transistors at 224 LSB | delta_lsb | model at 1.28 V | transistors at 1.28 V |
+|---|---|---|---|---|---|
+| typical | −0.840 | −0.716 | −0.124 | −0.747 | −0.670 |
+| slow | −0.496 | −0.364 | −0.132 | −0.386 | −0.322 |
+| fast | −1.262 | −1.132 | −0.130 | −1.165 | −1.082 |
+
+With the core's phases from bench sources, the model read −0.233, −0.168 and −0.296 LSB at 224 LSB,
+because it lacked 1.4 to 5.9 fC a cycle of the phase generator's charge. The model now loses about
+0.9 fC a cycle more than the transistors at every corner.
 
 With one G5 unit left out of the netlist and the layout (planted fault missing_g5_unit, LVS
-matched), typical sample 2 gave −10.75 LSB on range 7 and the row code_error_model failed.
+matched), typical sample 2 gave −10.75 LSB on range 7 and the row code_error_model failed. That
+run had the cycle deck's bench phases; the fault acts through the caps deck, which is unchanged.
