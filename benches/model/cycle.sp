@@ -24,3 +24,8 @@ CIN    vin 0 2p
 
 CATB   atb 0 10p
 RATB   atb 0 10meg
+
+* The level shifters' operating point failed at one slow mismatch sample with
+* every stepping method; 1 TOhm from each node to ground lets it converge and
+* moves less than 1 aC a cycle.
+.options rshunt=1e12

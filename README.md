@@ -238,6 +238,9 @@ The run times are listed in the following table, with one thread an ngspice run.
 | one conversion at typical, alone (`signoff sim signoff/guerun.toml conversion --corner typical`) | 18.4 min (cc85d35), 18.3 min (f48e0e0, with 20-cycle runs beside it for its last 12 minutes), against about 25 min for the first cut | 8 min (aim 5) |
 | one conversion within CI, 9 runs and more at once on 8 cores | 24 min | |
 | trimmed bench, two stages of two conversions side by side, within CI | 42 min | |
+| one run of the model bench, one corner and sample (sim) | 35 s at typical and fast, 48 s at slow | 60 s |
+| logic bench, both Icarus testbenches (sim) | 4.4 s | |
+| flow bench, stock OpenROAD flow on 2 cores (sim) | 2 min 33 s wall, 232 s user | |
 | CI, whole, on 8 cores (clean clones of cc85d35 and 8f60514) | 42 min 44 s, 43 min 44 s | 60 min |
 | CI, processor time (user and system), same runs | 295, 303 core-minutes | 200 core-minutes |
 

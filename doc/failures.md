@@ -330,6 +330,12 @@ moving became −4.12 fC at typical, −2.06 fC at slow and −6.14 fC at fast, 
 reads −0.124, −0.132 and −0.130 LSB. The model now loses about 0.9 fC a cycle more than the
 transistors, which has not been traced.
 
+In the first whole CI run with the phase generator in the cycle testbench, the operating point
+of slow sample 8 failed with every stepping method ("timestep too small" at node ibias), so the
+model bench gave no value for that sample. The testbench now carries 1 TOhm from every node to
+ground (rshunt), with which that sample converged and all ten slow samples ran. The code errors of
+typical sample 1 moved by about 0.005 LSB.
+
 ## 31 Trim yield of the model over 200 samples
 
 `make model-yield YIELD_SAMPLES=200` at typical (seed 21, model of commit 8702c4f) passed 198 of
