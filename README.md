@@ -115,8 +115,8 @@ signoff/guerun.toml`. signoff reports these rows as met on the schematic, becaus
 other than the core have no layout. The runs named schematic are `signoff sim
 signoff/guerun.toml BENCH --corner CORNER` on the same cells with the core's schematic in place of
 its layout. The runs named sim are `signoff sim signoff/guerun.toml BENCH --corner CORNER` on the
-netlists of commit 8702c4f, with the model's cycle testbench driven through gr_clockgen as
-committed after it. The specification's rows are listed in the following table.
+netlists of commit 8702c4f, and CI2 is the whole of `.ci/run` on a clean clone of commit
+a8715e9, in which every row that CI also judged read as in CI. The specification's rows are listed in the following table.
 
 | row | limit | typical | slow | fast | netlist, run |
 |---|---|---|---|---|---|
@@ -134,13 +134,13 @@ committed after it. The specification's rows are listed in the following table.
 | core_settling (ns), guerun_core | ≤ 400 at slow | | 228.1 | | extracted (Magic's netlist), CI |
 | comparator_decision (ns) | ≤ 50 | 0.91 | 0.98 | 0.89 | schematic, CI |
 | clockgen_cross_nonoverlap (ns), VDDA 3.6 V | 10 to 40 | | 15.3 | | schematic, CI |
-| code_error_model, 45 inputs a sample (LSB) | ±1.5 | -0.224 to +0.176 | -0.199 to +0.195 | -0.231 to +0.302 | model, sim (3 samples a corner) |
-| inl_widest, endpoint fit at every code (LSB) | ±0.5 | -0.058 to +0.067 | -0.057 to +0.080 | -0.055 to +0.074 | model, sim (3 samples a corner) |
-| model_agreement, model minus transistors at 224 LSB (LSB) | ±0.5 | -0.124 | -0.132 | -0.130 | model, sim, against the extracted conversions of the agreement bench (sim) |
-| logic_bench, failed checks of 1,015 conversions | 0 | 0 | | | RTL in Icarus, sim |
-| logic_reset, output bits unknown after reset | 0 | 0 | | | RTL in Icarus, sim |
-| flow_violations | 0 | 0 | | | routed logic, sim |
-| flow setup and hold slack, slow and fast Liberty, 5 % derate (ns) | ≥ 0 | setup 8.771 and 9.367, hold 0.375 and 0.128 | | | routed logic, sim |
+| code_error_model, 45 inputs a sample, 10 samples (LSB) | ±1.5 | -0.219 to +0.182 | -0.212 to +0.200 | -0.293 to +0.312 | model, CI2 |
+| inl_widest, endpoint fit at every code, 10 samples (LSB) | ±0.5 | -0.058 to +0.072 | -0.058 to +0.080 | -0.059 to +0.066 | model, CI2 |
+| model_agreement, model minus transistors at 224 LSB (LSB) | ±0.5 | -0.119 | -0.127 | -0.123 | model and extracted, CI2 |
+| logic_bench, failed checks of 1,015 conversions | 0 | 0 | | | RTL in Icarus, CI2 |
+| logic_reset, output bits unknown after reset | 0 | 0 | | | RTL in Icarus, CI2 |
+| flow_violations | 0 | 0 | | | routed logic, CI2 |
+| flow setup and hold slack, slow and fast Liberty, 5 % derate (ns) | ≥ 0 | setup 8.771 and 9.367, hold 0.375 and 0.128 | | | routed logic, CI2 |
 
 The error model keeps VREFP 2 % high, as the trimmed bench does, and runs the trim procedure on
 the model of each sample before it converts five inputs on each of the nine ranges. Its
@@ -243,9 +243,12 @@ The run times are listed in the following table, with one thread an ngspice run.
 | flow bench, stock OpenROAD flow on 2 cores (sim) | 2 min 33 s wall, 232 s user | |
 | CI, whole, on 8 cores (clean clones of cc85d35 and 8f60514) | 42 min 44 s, 43 min 44 s | 60 min |
 | CI, processor time (user and system), same runs | 295, 303 core-minutes | 200 core-minutes |
+| CI2, whole, on 8 cores, with the model, agreement, logic and flow benches and their faults (clean clone of a8715e9) | 50 min 47 s | 60 min |
+| CI2, processor time (user and system) | 342 core-minutes | 200 core-minutes |
 
 A conversion is still over its budget, and CI's processor time is over its 200 core-minutes, so
-a machine with 2 cores would not finish CI inside its 120-minute limit. The cause, the rework of
+a machine with 2 cores would not finish CI inside its 120-minute limit. CI2 ended SIGNOFF PASS for
+both configurations. The cause, the rework of
 the phase generator, the merged fingers and the tolerances that were tried and dropped are in
 the design failures, sections 12 to 14, 21 and 25 to 28. The last of these maps 21 settings of
 method, reltol, trtol, chgtol and step cap on the 20-cycle run. The fastest that ran through cut

@@ -124,8 +124,8 @@ A conversion whose residue (V_256 − V_0)/V_step leaves −1.06 … 1.06, or wh
 The rows of the specification are listed in the following table, with their limits and the
 figure at each corner. Each figure names its netlist and the run that made it. Extracted means
 the drawn integrator core extracted with its wiring capacitance and the other cells from their
-schematics, and CI means the whole of `.ci/run` on a clean clone of commit cc85d35. sim means
-`signoff sim` of the bench on the netlists of commit 8702c4f. The margin
+schematics. CI means the whole of `.ci/run` on a clean clone of commit cc85d35, and CI2 the same
+on commit a8715e9, which gave the same figures for every row that both judged. The margin
 is the distance from the worst corner to the nearest limit.
 
 | row | limit | typical | slow | fast | margin | source, run |
@@ -138,14 +138,14 @@ is the distance from the worst corner to the nearest limit.
 | integrator phase margin, phase 2 (deg) | ≥ 60 | 91.4 | 95.3 | 88.9 | 28.9 | extracted, CI |
 | comparator decision at ±1 mV (ns) | ≤ 50 | 0.91 | 0.98 | 0.89 | 49.0 | schematic, CI |
 | supply current (mA) | ≤ 0.4 | 0.216 | 0.210 | 0.225 | 0.175 | extracted, CI |
-| code error after trim, 5 inputs on 9 ranges, 10 samples (LSB) | ±1.5 | -0.224 to +0.176 | -0.199 to +0.195 | -0.231 to +0.302 | 1.198 | model, sim (3 samples a corner) |
-| INL of range 0 after trim, every code, 10 samples (LSB) | ±0.5 | -0.058 to +0.067 | -0.057 to +0.080 | -0.055 to +0.074 | 0.420 | model, sim (3 samples a corner) |
-| model minus transistors at 224 LSB on range 0 (LSB) | ±0.5 | -0.124 | -0.132 | -0.130 | 0.368 | model and extracted, sim |
-| logic testbench, failed checks of 1,015 conversions | 0 | 0 | | | 0 | RTL in Icarus, sim |
-| outputs unknown after reset (bits) | 0 | 0 | | | 0 | RTL in Icarus, sim |
-| routed control logic, violations | 0 | 0 | | | 0 | OpenROAD flow, sim |
-| control logic setup slack, slow and fast Liberty (ns) | ≥ 0 | 8.771, 9.367 | | | 8.771 | OpenROAD flow, 5 % derate, sim |
-| control logic hold slack, slow and fast Liberty (ns) | ≥ 0 | 0.375, 0.128 | | | 0.128 | OpenROAD flow, 5 % derate, sim |
+| code error after trim, 5 inputs on 9 ranges, 10 samples (LSB) | ±1.5 | -0.219 to +0.182 | -0.212 to +0.200 | -0.293 to +0.312 | 1.188 | model, CI2 |
+| INL of range 0 after trim, every code, 10 samples (LSB) | ±0.5 | -0.058 to +0.072 | -0.058 to +0.080 | -0.059 to +0.066 | 0.420 | model, CI2 |
+| model minus transistors at 224 LSB on range 0 (LSB) | ±0.5 | -0.119 | -0.127 | -0.123 | 0.373 | model and extracted, CI2 |
+| logic testbench, failed checks of 1,015 conversions | 0 | 0 | | | 0 | RTL in Icarus, CI2 |
+| outputs unknown after reset (bits) | 0 | 0 | | | 0 | RTL in Icarus, CI2 |
+| routed control logic, violations | 0 | 0 | | | 0 | OpenROAD flow, CI2 |
+| control logic setup slack, slow and fast Liberty (ns) | ≥ 0 | 8.771, 9.367 | | | 8.771 | OpenROAD flow, 5 % derate, CI2 |
+| control logic hold slack, slow and fast Liberty (ns) | ≥ 0 | 0.375, 0.128 | | | 0.128 | OpenROAD flow, 5 % derate, CI2 |
 
 ## 7 Supply current and conversion time
 
