@@ -236,8 +236,8 @@ The run times are listed in the following table, with one thread an ngspice run.
 | run | time | budget |
 |---|---|---|
 | one conversion at typical, alone (`signoff sim signoff/guerun.toml conversion --corner typical`) | 18.4 min (cc85d35), 18.3 min (f48e0e0, with 20-cycle runs beside it for its last 12 minutes), against about 25 min for the first cut | 8 min (aim 5) |
-| one conversion within CI, 9 runs and more at once on 8 cores | 24 min | |
-| trimmed bench, two stages of two conversions side by side, within CI | 42 min | |
+| one conversion within CI, 9 runs and more at once on 8 cores | 24 min (CI), 23 min (CI2, 12 at once) | |
+| trimmed bench, two stages of two conversions side by side, within CI | 42 min (CI), 41 to 42 min (CI2) | |
 | one run of the model bench, one corner and sample (sim) | 35 s at typical and fast, 48 s at slow | 60 s |
 | logic bench, both Icarus testbenches (sim) | 4.4 s | |
 | flow bench, stock OpenROAD flow on 2 cores (sim) | 2 min 33 s wall, 232 s user | |
