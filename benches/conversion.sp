@@ -1,11 +1,11 @@
-conversion: one untrimmed conversion at mid-scale on the widest range
+conversion: one untrimmed conversion at 224 LSB on the widest range
 *-------------------------------------------------------------------------------
 * conversion.sp   whole converter, logic co-simulated in Icarus
 *-------------------------------------------------------------------------------
 .include $ROOT/rtl/guerun_ctrl.spice
 .include $ROOT/analog/guerun.spice
 
-.param vin_v   = 1.28
+.param vin_v   = {224*2.56/255}
 .param span_v  = 2.56
 .param vstep_v = {2.56/3}
 .param vrefp_v = 2.56
@@ -163,6 +163,7 @@ CC7 code7 0 10f
 .control
 set num_threads=1
 tran 5n 260.2u uic
+rusage all
 write conversion.raw v(xdut.vout) v(xdut.vcm) v(atb)
 quit
 .endc

@@ -11,7 +11,6 @@ trim must remove.
 
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -19,12 +18,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.ranges import decode, V_STEP  # noqa: E402
+from conversion_deck import convert  # noqa: E402
+from model.ranges import V_STEP  # noqa: E402
 from model.trim import OverloadError, trim  # noqa: E402
 
-DECK = ROOT / "benches" / "conversion.sp"
 VREFP_V = 2.56 * 1.02
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 READINGS = ("code", "v0", "v256", "vout_min", "vout_max")
 
 # mismatch draw
@@ -37,34 +35,6 @@ SEED = 12
 OFFSET_MIN_LSB = 4.0
 MISMATCH = re.compile(r"^(\.lib\s+\S+/corner(?:MOSlv|MOShv|RES|CAP|HBT)\.lib\s+\w+?)(_mismatch)?\s*$",
                       re.IGNORECASE | re.MULTILINE)
-
-
-def bits(value, count):
-    return [(value >> bit) & 1 for bit in range(count)]
-
-
-def expand(text):
-    """Inline the deck's own includes, with $ROOT set, as signoff does for a deck."""
-    lines = []
-    for line in text.splitlines():
-        if line.lower().startswith(".include $root/"):
-            lines.append(expand((ROOT / line.split("/", 1)[1]).read_text()))
-        else:
-            lines.append(line.replace("$ROOT", str(ROOT)))
-    return "\n".join(lines)
-
-
-def deck_text(range_code, v_in, trim_os, trim_cr):
-    body = expand(DECK.read_text().split("\n", 1)[1])
-    values = {"vin_v": v_in, "span_v": decode(range_code).span, "vrefp_v": VREFP_V}
-    values.update({f"range_b{bit}": level for bit, level in enumerate(bits(range_code, 4))})
-    values.update({f"os_b{bit}": level for bit, level in enumerate(bits(trim_os, 9))})
-    values.update({f"cr_b{bit}": level for bit, level in enumerate(bits(trim_cr, 7))})
-    overrides = "\n".join(f".param {name}={value!r}" for name, value in values.items())
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    return (f"trimmed conversion, range {range_code}, {v_in:.6f} V\n"
-            f"{mismatch_header()}\n.include {netlist}\n{body}").replace(
-                "\n.control", f"\n{overrides}\n.control", 1)
 
 
 def mismatch_header():
@@ -81,19 +51,12 @@ def mismatch_header():
 
 def simulate(index, request):
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")) / f"conversion_{index}"
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "run.sp"
-    deck.write_text(deck_text(*request))
-    log = folder / "run.log"
-    with log.open("w") as stream:
-        status = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
-                                stdout=stream, stderr=subprocess.STDOUT).returncode
-    figures = {name: float(value) for name, value in FIGURE.findall(log.read_text())
-               if name in READINGS}
-    if status != 0 or len(figures) != len(READINGS):
-        raise RuntimeError(f"conversion {index} failed (exit {status}); see {log}")
-    figures["v_step"] = V_STEP
-    return figures
+    range_code, v_in, trim_os, trim_cr = request
+    figures = convert(folder, mismatch_header(), "trimmed conversion", v_in, range_code,
+                      trim_os, trim_cr, VREFP_V)
+    readings = {name: figures[name] for name in READINGS}
+    readings["v_step"] = V_STEP
+    return readings
 
 
 class Converter:

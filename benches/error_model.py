@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 #-------------------------------------------------------------------------------
-# model.py   error model, trimmed, over every range
+# error_model.py   error model, trimmed, over every range
 #-------------------------------------------------------------------------------
 import os
 import sys
