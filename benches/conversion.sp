@@ -153,11 +153,9 @@ CC7 code7 0 10f
 
 * ngspice tightens trtol to 1 once XSPICE devices are present, and trtol 7 is
 * restored here. The header's reltol 1e-4 and the 5 ns step cap of tstep stay.
-* Looser settings cut the Newton iterations of a 20-cycle run by up to half, but
-* stopped whole conversions on "timestep too small": reltol 1e-3 at the phase
-* edges after the delay ramps and, with those edges guarded by breakpoints, in
-* the comparator's decision 4 ns after a clk rise, and a 20 ns or 50 ns step cap,
-* trtol 12 and the KLU solver at clk edges.
+* A looser truncation tolerance lets a step cross a delay-ramp edge whose first
+* Newton iterate drives the kit's PSP model, which ngspice does not limit, into
+* a NaN, and every retry then starts from it (design failures, section 32).
 .options xtrtol=7
 
 .control

@@ -36,6 +36,15 @@ def read_sample(log):
     return figures
 
 
+def cause(log):
+    """The reason that a sample's log gives for its failure, or its last line."""
+    lines = [line.strip() for line in log.read_text().splitlines() if line.strip()]
+    for line in lines:
+        if line.startswith(("trim rejected:", "model:")):
+            return line
+    return f"no figures ({lines[-1] if lines else 'empty log'})"
+
+
 def summarise(run, expected=None):
     logs = sorted(Path(run).glob("spec/model/*/command.log"))
     if not logs:
@@ -43,19 +52,24 @@ def summarise(run, expected=None):
     if expected is not None and len(logs) != expected:
         raise ValueError(f"{len(logs)} samples found under {run}, {expected} expected")
     passed, unread, worst_error, worst_inl = 0, 0, 0.0, 0.0
+    failures = []
     for log in logs:
+        sample = log.parent.name
         try:
             figures = read_sample(log)
         except ValueError:
             unread += 1
+            failures.append((sample, cause(log)))
             continue
         error = max(abs(value) for value in figures["error_lsb"])
         inl = max(abs(value) for value in figures["inl_lsb"])
         worst_error, worst_inl = max(worst_error, error), max(worst_inl, inl)
         if error <= ERROR_LIMIT_LSB and inl <= INL_LIMIT_LSB:
             passed += 1
+        else:
+            failures.append((sample, f"code error {error:.4f} LSB, INL {inl:.4f} LSB"))
     return {"samples": len(logs), "passed": passed, "unread": unread,
-            "worst_error_lsb": worst_error, "worst_inl_lsb": worst_inl}
+            "worst_error_lsb": worst_error, "worst_inl_lsb": worst_inl, "failures": failures}
 
 
 def main():
@@ -70,6 +84,8 @@ def main():
     print(f"yield_pct = {100 * result['passed'] / result['samples']:.2f}")
     print(f"worst_error_lsb = {result['worst_error_lsb']:.4f}")
     print(f"worst_inl_lsb = {result['worst_inl_lsb']:.4f}")
+    for sample, reason in result["failures"]:
+        print(f"failed {sample}: {reason}")
     return 0
 
 

@@ -18,10 +18,6 @@ PLATES = ("bin0", "bin1", "bin2", "bin3", "bin4", "bin5", "bref", "btrim", "bgai
 FREQUENCY = 1e3
 SENSE_OHMS = 100.0
 REFERENCE_V = 2.56
-CYCLES_RUN = 8
-REFERENCE_CYCLE = 5
-KICK_CYCLE = 7
-KICK_V = 2.4
 
 # A unit of 350 fF with its lane may read between these, anything else is a
 # broken deck or netlist.
@@ -93,7 +89,7 @@ def environment():
 
 def run_deck(name, folder, middle, tail="", parameters=None):
     """Write DECKS/name.sp with the corner's header, the cells and the fixture, run
-    it, and return its log text."""
+    it, and return the text that it printed."""
     header, netlist = environment()
     title, body = (DECKS / f"{name}.sp").read_text().split("\n", 1)
     overrides = "\n".join(f".param {key}={value!r}" for key, value in (parameters or {}).items())
@@ -107,16 +103,19 @@ def run_deck(name, folder, middle, tail="", parameters=None):
     place = Path(folder) / name
     place.mkdir(parents=True, exist_ok=True)
     (place / "run.sp").write_text(text)
-    log = place / "run.log"
-    with log.open("w") as stream:
+
+    # ngspice buffers its printed figures but writes its notes unbuffered, so a
+    # shared file can split a figure line. The two streams go to separate files.
+    log, notes = place / "run.log", place / "run.err"
+    with log.open("w") as stream, notes.open("w") as errors:
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=place, stdout=stream,
-                                stderr=subprocess.STDOUT).returncode
-    output = log.read_text()
+                                stderr=errors).returncode
+    output, messages = log.read_text(), notes.read_text()
     if status != 0:
-        raise BenchError(f"deck {name} failed (exit {status}); see {log}")
-    if re.search(r"^\s*(Error|.*simulation\(s\) aborted|.*Timestep too small)", output,
-                 re.IGNORECASE | re.MULTILINE):
-        raise BenchError(f"deck {name} reported an error; see {log}")
+        raise BenchError(f"deck {name} failed (exit {status}); see {log} and {notes}")
+    if re.search(r"^\s*(Error|.*simulation\(s\) aborted|.*Timestep too small)",
+                 output + "\n" + messages, re.IGNORECASE | re.MULTILINE):
+        raise BenchError(f"deck {name} reported an error; see {log} and {notes}")
     return output
 
 
@@ -213,22 +212,29 @@ def capacitances(folder):
     """Each plate's capacitance to T, from the change of the current into VCM when
     that plate alone moves between a driven and a quiet node."""
     vdd = supply()
-    steps = ["set num_threads=1"]
+
+    # The reference and trim plates share one quiet state, which is read once.
+    states, readings = {}, {}
     for plate, (select, on, off, source) in SWITCHED.items():
         for state, levels in (("on", on), ("off", off)):
-            for net, level in (REST | select | levels).items():
-                steps.append(f"alter v{net} dc = {vdd * level:g}")
-            steps.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
-            steps.append(f"let {plate}_{state} = imag((v(vcm_pin) - v(vcm))/v({source}))/{SENSE_OHMS:g}")
-            steps.append(f"print {plate}_{state}")
+            key = (tuple(sorted((REST | select | levels).items())), source)
+            states[plate, state] = readings.setdefault(key, f"{plate}_{state}")
+
+    steps = ["set num_threads=1"]
+    for (pins, source), name in readings.items():
+        for net, level in pins:
+            steps.append(f"alter v{net} dc = {vdd * level:g}")
+        steps.append(f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}")
+        steps.append(f"let {name} = imag((v(vcm_pin) - v(vcm))/v({source}))/{SENSE_OHMS:g}")
+        steps.append(f"print {name}")
     control = ".control\n" + "\n".join(steps) + "\nquit\n.endc"
 
     text = run_deck("caps", folder, fixture(vcm_pin="vcm_pin") + "\n" + static_controls(REST),
                     tail=control)
-    names = [f"{plate}_{state}" for plate in SWITCHED for state in ("on", "off")]
-    values = figures(text, names, "caps")
+    values = figures(text, list(readings.values()), "caps")
     omega = 2 * math.pi * FREQUENCY
-    return {plate: (values[f"{plate}_on"] - values[f"{plate}_off"]) / omega for plate in SWITCHED}
+    return {plate: (values[states[plate, "on"]] - values[states[plate, "off"]]) / omega
+            for plate in SWITCHED}
 
 
 # ------------------------------------------------------------------------------
@@ -273,6 +279,24 @@ CLOCK_EDGE = 1e-9
 LOGIC_OHMS = 2e3
 CLOCK_LOAD = 50e-15
 TOP = ROOT / "analog" / "guerun.spice"
+
+# Cycle 0 resets C_O, cycle 1 moves no plate, cycle 2 subtracts the reference,
+# cycle 3 returns C_R to VREFN in phase 1, and cycle 4 samples INPUT_V.
+CYCLES_RUN = 5
+QUIET_CYCLES = (1,)
+REFERENCE_CYCLE = 2
+RETURN_CYCLE = 3
+INPUT_CYCLE = 4
+INPUT_V = 2.4
+
+# A 20 ns step cap misread the VCM kick slopes by up to 16 %, and 10 ns by 3 %.
+STEP_CAP = 10e-9
+
+# VIN steps 100 ns into the return cycle's phase 2, while T sits on VG and no
+# plate moves. The input wiring couples its edge into VCM and VREFN, and a step
+# at the clk edge let T leave VG before that charge had settled, which no
+# conversion sees: C_O read 0.06 % high and q_ref 1 fC low.
+INPUT_STEP = RETURN_CYCLE * PERIOD + 0.6 * PERIOD
 
 # phase generator inputs of range 0 with both trims at zero
 LOGIC_STATIC = {"run": 1, "trim_sel": 1, "os_neg": 0, "gain_sel": 0, "cr_neg": 0, "atb_en": 1,
@@ -324,10 +348,10 @@ def logic_sources(reference_cycles):
 
 
 def cycle(folder):
-    """Integrator output, VG and VCM at the phase ends of eight cycles, with the
+    """Integrator output, VG and VCM at the phase ends of each cycle, with the
     core's phases and plate controls from the phase generator."""
     # meas keeps seven digits, so levels are read as offsets from one VCM reading
-    quiet_end = (REFERENCE_CYCLE - 1) * 1000 + 995
+    quiet_end = QUIET_CYCLES[-1] * 1000 + 995
     measures = [f"meas tran vcm_ref find v(vcm) at={quiet_end}n",
                 "let out_dev = v(vout) - vcm_ref",
                 "let vg_dev = v(xdut.vg) - vcm_ref",
@@ -343,21 +367,22 @@ def cycle(folder):
             f"meas tran cm2_{k} find cm_dev at={k * 1000 + 995}n",
         ]
     measures.append(f"meas tran vr_ref find v_reference at={REFERENCE_CYCLE * 1000 + 995}n")
-    measures.append(f"meas tran vin_kick find v_input at={KICK_CYCLE * 1000 + 495}n")
+    measures.append(f"meas tran vin_input find v_input at={INPUT_CYCLE * 1000 + 495}n")
     names = [line.split()[2] for line in measures if line.startswith("meas")]
 
     control = (".control\nset num_threads=1\n"
                "save v(vout) v(xdut.vg) v(vcm) v(vrefp) v(vrefn) v(vin)\n"
-               f"tran 1n {CYCLES_RUN}u 0 5n\n" + "\n".join(measures) + "\nquit\n.endc")
+               f"tran 1n {CYCLES_RUN}u 0 {STEP_CAP:g}\n" + "\n".join(measures) + "\nquit\n.endc")
     middle = fixture(clockgen=True) + "\n" + logic_sources([REFERENCE_CYCLE])
-    text = run_deck("cycle", folder, middle, tail=control, parameters={"kick_v": KICK_V})
+    text = run_deck("cycle", folder, middle, tail=control,
+                    parameters={"input_v": INPUT_V, "input_at": INPUT_STEP})
     values = figures(text, names, "cycle")
 
     base = values.pop("vcm_ref")
     levels = {name: base + value for name, value in values.items()
               if name.startswith(("out_", "vg_", "cm1_", "cm2_", "reset_"))}
     levels["v_reset"] = levels.pop("reset_dev")
-    return levels | {"vr_ref": values["vr_ref"], "vin_kick": values["vin_kick"]}
+    return levels | {"vr_ref": values["vr_ref"], "vin_input": values["vin_input"]}
 
 
 # ------------------------------------------------------------------------------
@@ -428,22 +453,20 @@ def measure(folder):
     cm1 = [run[f"cm1_{k}"] for k in range(CYCLES_RUN)]
 
     # Every cycle obeys C_O·ΔV = q_plates + C_sum·(VG - VCM1) + C_O·ΔVG + q_inj.
-    # Cycles 2 to 4 move no plate and give q_inj for a first C_O, the input cycle
-    # then gives C_O, and the reference cycle the charge that moving C_R adds.
-    quiet = range(2, REFERENCE_CYCLE)
-
+    # The quiet cycles move no plate and give q_inj for a first C_O, the input
+    # cycle then gives C_O, and the reference cycle the charge that moving C_R adds.
     def moved(k, c_o):
         return c_o * (out[k] - out[k - 1]) - c_sum * (vg[k] - cm1[k]) - c_o * (vg[k] - vg[k - 1])
 
     def injection(c_o):
-        return sum(moved(k, c_o) for k in quiet) / len(quiet)
+        return sum(moved(k, c_o) for k in QUIET_CYCLES) / len(QUIET_CYCLES)
 
-    k = KICK_CYCLE
+    k = INPUT_CYCLE
     c_input = plates["bin0"] + plates["bin1"]
     c_o = units["co"] * (UNIT_MIN + UNIT_MAX) / 2
     for _ in range(4):
         q_injection = injection(c_o)
-        c_o = ((c_input * run["vin_kick"] + c_sum * (vg[k] - cm1[k]) + q_injection)
+        c_o = ((c_input * run["vin_input"] + c_sum * (vg[k] - cm1[k]) + q_injection)
                / (out[k] - out[k - 1] - (vg[k] - vg[k - 1])))
     q_injection = injection(c_o)
     if not 0.8 * units["co"] * UNIT_MIN <= c_o <= 1.2 * units["co"] * UNIT_MAX:
@@ -451,14 +474,15 @@ def measure(folder):
     q_reference = moved(REFERENCE_CYCLE, c_o) + plates["bref"] * v_ref - q_injection
 
     # offset of the core's OTA at the level of the quiet cycles
-    level = out[REFERENCE_CYCLE - 1]
-    ota_offset = vg[REFERENCE_CYCLE - 1] - run[f"cm2_{REFERENCE_CYCLE - 1}"]
-    vcm = sum(run[f"cm2_{k}"] for k in quiet) / len(quiet)
-    shift = sum(cm1[k] for k in quiet) / len(quiet) - vcm
+    quiet = QUIET_CYCLES[-1]
+    level = out[quiet]
+    ota_offset = vg[quiet] - run[f"cm2_{quiet}"]
+    vcm = sum(run[f"cm2_{k}"] for k in QUIET_CYCLES) / len(QUIET_CYCLES)
+    shift = sum(cm1[k] for k in QUIET_CYCLES) / len(QUIET_CYCLES) - vcm
 
-    # phase-1 kicks: C_R back to VREFN after the reference cycle, then C_I rising to kick_v
-    fall = (cm1[REFERENCE_CYCLE + 1] - vcm - shift) / (-plates["bref"] * v_ref)
-    rise = (cm1[KICK_CYCLE] - vcm - shift) / ((plates["bin0"] + plates["bin1"]) * run["vin_kick"])
+    # phase-1 kicks: C_R back to VREFN after the reference cycle, then C_I rising to INPUT_V
+    fall = (cm1[RETURN_CYCLE] - vcm - shift) / (-plates["bref"] * v_ref)
+    rise = (cm1[INPUT_CYCLE] - vcm - shift) / (c_input * run["vin_input"])
 
     # the reset opens in cycle 0, which moves no plate
     q_reset = (c_o * (out[0] - run["v_reset"]) - c_sum * (vg[0] - cm1[0])

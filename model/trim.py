@@ -35,6 +35,11 @@ class OverloadError(RuntimeError):
     """A conversion whose loop left its bounds, so no trim can be derived."""
 
 
+class TrimRangeError(OverloadError):
+    """An offset or gain error beyond the reach of its trim, which leaves the
+    excess in every code and overloads the loop near the ends of the range."""
+
+
 @dataclass(frozen=True)
 class TrimResult:
     trim_os: int
@@ -118,6 +123,14 @@ def trim(convert):
     # LSB on every range, so both readings are solved together.
     gain_error = (near_full - near_zero) / (GAIN_INPUT - OFFSET_INPUT)
     offset = near_zero - OFFSET_INPUT * gain_error
+
+    # an error beyond the trim's reach would stay in every code
+    if round(abs(offset) / OS_STEP_LSB) > OS_COUNT_MAX:
+        raise TrimRangeError(f"offset {offset:+.2f} LSB is beyond the trim range of "
+                             f"±{OS_COUNT_MAX * OS_STEP_LSB:.2f} LSB")
+    if round(abs(gain_error) / CR_STEP) > CR_COUNT_MAX:
+        raise TrimRangeError(f"gain error {100 * gain_error:+.3f} % is beyond the trim range of "
+                             f"±{100 * CR_COUNT_MAX * CR_STEP:.3f} %")
 
     trim_os = offset_code(offset)
     trim_cr = gain_code(gain_error)

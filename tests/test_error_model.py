@@ -4,13 +4,15 @@
 import dataclasses
 import importlib.util
 import math
+import os
 from pathlib import Path
 
 import pytest
 
+from model import parameters
 from model.error import ErrorModel, error_lsb
-from model.parameters import (BenchError, Parameters, figures, logic_pwl, top_wire_loads,
-                              unit_counts)
+from model.parameters import (SWITCHED, BenchError, Parameters, capacitances, figures, logic_pwl,
+                              run_deck, top_wire_loads, unit_counts)
 from model.ranges import CODES, GROUP_UNITS, NARROWEST, RANGES, V_REF, WIDEST
 from model.trim import trim
 
@@ -114,7 +116,7 @@ def test_noise_is_small_and_repeatable():
 # INL of the model bench
 # ------------------------------------------------------------------------------
 def bench_module():
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    spec = importlib.util.spec_from_file_location("error_model", ROOT / "benches" / "error_model.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
@@ -176,9 +178,63 @@ def test_reset_window_from_time_zero_holds_high():
     assert points[2:6] == ["1.003e-06", "{vddd*1}", "1.0032e-06", "{vddd*0}"]
 
 
+def test_input_steps_inside_a_quiet_phase_2():
+    # a step of VIN at a clk edge put 0.9 fC into the input cycle
+    phase_2 = parameters.RETURN_CYCLE * parameters.PERIOD + parameters.PERIOD / 2
+    assert parameters.RETURN_CYCLE == parameters.INPUT_CYCLE - 1
+    assert phase_2 + 50e-9 <= parameters.INPUT_STEP <= phase_2 + parameters.PERIOD / 2 - 200e-9
+    assert parameters.RETURN_CYCLE not in parameters.QUIET_CYCLES + (parameters.REFERENCE_CYCLE,)
+    deck = (ROOT / "benches" / "model" / "cycle.sp").read_text()
+    assert "{input_at}" in deck and "{input_v}" in deck
+
+
 def test_top_wire_loads_reach_the_cycle_deck():
     loads = {line.split()[1]: line.split()[3] for line in top_wire_loads().splitlines()}
     assert loads["vcm"] == "80f" and loads["strobe"] == "15f"
+
+
+# ------------------------------------------------------------------------------
+# Deck runner
+# ------------------------------------------------------------------------------
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    """An ngspice stand-in on PATH that runs the shell text given to it."""
+    def install(script):
+        tool = tmp_path / "bin" / "ngspice"
+        tool.parent.mkdir(exist_ok=True)
+        tool.write_text("#!/bin/sh\n" + script)
+        tool.chmod(0o755)
+        monkeypatch.setenv("PATH", f"{tool.parent}:{os.environ['PATH']}")
+        monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+        monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+        monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+        return tmp_path / "run"
+    return install
+
+
+def test_notes_do_not_split_a_figure(fake_ngspice):
+    folder = fake_ngspice("printf 'bgain_'\n"
+                          "echo 'Note: Starting dynamic gmin stepping' >&2\n"
+                          "printf 'on = 4.8e-09\\n'\n")
+    text = run_deck("caps", folder, "")
+    assert figures(text, ["bgain_on"], "caps") == {"bgain_on": 4.8e-09}
+
+
+def test_error_on_either_stream_fails(fake_ngspice):
+    folder = fake_ngspice("echo 'x = 1'\necho 'Error: no convergence' >&2\n")
+    with pytest.raises(BenchError, match="reported an error"):
+        run_deck("ota", folder, "")
+
+
+def test_caps_deck_reads_the_shared_quiet_state_once(fake_ngspice):
+    folder = fake_ngspice("for name in $(sed -n 's/^print //p' run.sp); do\n"
+                          "  case $name in *_on) echo \"$name = 2e-09\" ;; *) echo \"$name = 1e-09\" ;; esac\n"
+                          "done\n")
+    plates = capacitances(folder)
+    deck = (folder / "caps" / "run.sp").read_text()
+    assert deck.count("\nac lin") == 2 * len(SWITCHED) - 2
+    assert set(plates) == set(SWITCHED)
+    assert all(value == pytest.approx(1e-09 / (2 * math.pi * 1e3)) for value in plates.values())
 
 
 def test_netlist_without_core_fails(tmp_path):

@@ -49,3 +49,19 @@ def test_missing_run_or_wrong_count_fails(tmp_path):
     write_sample(tmp_path, "typical_sample_1", [0.1] * 45, [0.05, -0.04])
     with pytest.raises(ValueError):
         model_yield.summarise(tmp_path, 2)
+
+
+def test_every_failure_is_listed_with_its_cause(tmp_path):
+    write_sample(tmp_path, "typical_sample_1", [0.1] * 45, [0.05, -0.04])
+    write_sample(tmp_path, "typical_sample_2", [0.1] * 44 + [-1.6], [0.05, -0.04])
+    rejected = tmp_path / "spec" / "model" / "typical_sample_3"
+    rejected.mkdir(parents=True)
+    (rejected / "command.log").write_text("trim rejected: offset +17.05 LSB is beyond the trim range\n")
+    silent = tmp_path / "spec" / "model" / "typical_sample_4"
+    silent.mkdir(parents=True)
+    (silent / "command.log").write_text("model: deck caps printed no bgain_on\n")
+    failures = dict(model_yield.summarise(tmp_path, 4)["failures"])
+    assert set(failures) == {"typical_sample_2", "typical_sample_3", "typical_sample_4"}
+    assert "1.6000 LSB" in failures["typical_sample_2"]
+    assert failures["typical_sample_3"].startswith("trim rejected: offset")
+    assert failures["typical_sample_4"] == "model: deck caps printed no bgain_on"

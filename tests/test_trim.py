@@ -7,8 +7,8 @@ import pytest
 
 from model.behaviour import Converter, os_pattern
 from model.ranges import NARROWEST, V_STEP, WIDEST
-from model.trim import (OverloadError, ReadingError, gain_code, offset_code,
-                        trim, RESIDUE_MAX, RESIDUE_MIN)
+from model.trim import (OS_COUNT_MAX, OS_STEP_LSB, OverloadError, ReadingError, TrimRangeError,
+                        gain_code, offset_code, trim, RESIDUE_MAX, RESIDUE_MIN)
 
 
 class Recorder:
@@ -115,6 +115,27 @@ def test_overloaded_conversion_sets_no_pins():
         trim(recorder)
     assert all(request[2:] == (0, 0) for request in recorder.requests)
     assert len(recorder.requests) == 2
+
+
+@pytest.mark.parametrize("offset, gain_error, named", [
+    (+17.05, -0.02, "offset"), (-16.5, 0.0, "offset"), (+3.0, +0.07, "gain"), (0.0, -0.07, "gain"),
+])
+def test_error_beyond_trim_range_is_named_before_the_checks(offset, gain_error, named):
+    recorder = Recorder(Converter(offset=offset, gain_error=gain_error))
+    with pytest.raises(TrimRangeError, match=named):
+        trim(recorder)
+    assert len(recorder.requests) == 2
+
+
+def test_offset_at_the_end_of_the_range_still_trims():
+    offset = (OS_COUNT_MAX + 0.4) * OS_STEP_LSB
+    result = trim(Converter(offset=offset, gain_error=-0.02))
+    assert result.trim_os == 0x100 | OS_COUNT_MAX
+    assert all(abs(error) <= 0.2 for error in result.errors)
+
+
+def test_range_error_is_an_overload_to_the_benches():
+    assert issubclass(TrimRangeError, OverloadError)
 
 
 @pytest.mark.parametrize("residue", [RESIDUE_MIN - 0.01, RESIDUE_MAX + 0.01, 3.0, -2.0])

@@ -1,4 +1,4 @@
-cycle: integrator over eight phase cycles, zero input, reference, input kick
+cycle: integrator over five phase cycles, zero input, reference, input kick
 *-------------------------------------------------------------------------------
 * cycle.sp   drift, reset release, reference step and VCM kick
 *-------------------------------------------------------------------------------
@@ -16,9 +16,8 @@ RREFP  refp_src vrefp 50
 VREFN  refn_src 0 0
 RREFN  refn_src vrefn 50
 
-* zero input until cycle 7, whose phase 1 samples kick_v
-.param kick_v = 2.4
-VIN    vin_src 0 pwl(0 0 7u 0 7.002u {kick_v})
+* zero input until input_at, then input_v, both set by the model's parameters
+VIN    vin_src 0 pwl(0 0 {input_at} 0 {input_at + 2e-9} {input_v})
 RIN    vin_src vin 1k
 CIN    vin 0 2p
 

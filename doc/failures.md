@@ -336,6 +336,16 @@ model bench gave no value for that sample. The testbench now carries 1 TOhm from
 ground (rshunt), with which that sample converged and all ten slow samples ran. The code errors of
 typical sample 1 moved by about 0.005 LSB.
 
+The model's cycle testbench stepped VIN from zero to 2.4 V at the clk edge that starts its input
+cycle. The input wiring couples 18 fF into VCM and 5 fF into VREFN, and T left VG about 2 ns after
+that edge, so the input cycle carried about 0.9 fC that no conversion sees, since VIN is constant
+in a conversion. C_O read 0.06 % high and q_reference 1 fC low, and the model's gain fell 0.06 %
+below the transistors'. That is the 0.9 fC a cycle, and the difference that grew by 0.0006 LSB per
+LSB of input. VIN now steps 100 ns into a quiet phase 2. q_reference became −0.10, −0.05 and
+−0.17 fC, and the model reads −0.714, −0.360 and −1.132 LSB at 224 LSB against −0.716, −0.364
+and −1.132 LSB on the transistors of CI2. A quiet cycle 0.87 V below VCM and an input cycle at
+1.2 V move at most 0.032 fC beyond the model's charges (error model note, section 5).
+
 ## 31 Trim yield of the model over 200 samples
 
 `make model-yield YIELD_SAMPLES=200` at typical (seed 21, model of commit 8702c4f) passed 198 of
@@ -345,3 +355,72 @@ untrimmed offsets of the 198 had a mean of −0.12 LSB and a sigma of 5.06 LSB, 
 itself, because its check conversion at 252.5 LSB on range 0 read code 255 and overloaded. In the
 other, the caps testbench printed no figure for the gain trim plate, so the sample gave no value.
 Neither cause has been traced yet, and both samples are counted as failed.
+
+Both lost samples were traced with the model of 8702c4f. In sample 94 the caps testbench printed
+its figures, but ngspice buffers its output and not its notes, and the two shared one log file.
+Warnings of the comparator's resistor model during gmin stepping moved a buffer boundary into the
+line of the gain trim plate, and a note split it, so the figure could not be read. The two
+streams now go to separate files, and both are searched for errors. Sample 59 has an offset of
++10.3 mV at the core's OTA, which gives +17.05 LSB, beyond the trim range of ±15.88 LSB. Its
+trim_os saturated, and the offset left over drove the check at 252.5 LSB to code 255. The trim
+procedure now rejects an offset or gain error beyond its range by name, before its checks. Run
+again with the present model, the 200 samples gave 199 passes, a worst code error of 0.556 LSB
+and a worst INL of 0.073 LSB, and the one failure is sample 59, out of the trim range. It is a
+yield loss of the circuit, whose offset is open (offset_before_trim).
+
+## 32 Looser tolerances stop on a NaN in the transistor model
+
+The conversion deck at typical with reltol 1e-3 and nothing else changed stopped on "timestep too
+small" at 6.5225 us, 22.5 ns after a clk fall, where the phase-2 delay ramp q2 reaches the
+threshold of its driver. With `set ngdebug` ngspice names the cause: "non-convergence, node
+vrefp is nan". The node named is only the first node in the matrix whose source does not fix
+it. With VREFP and VREFN fed through 1 mOhm, or from Norton sources, with the references'
+switches removed, or with the core cut down to its top-plate switches, the same message named
+vrefn, ibias or run in turn, and every one of these decks stopped within 8 us. So the whole
+solution becomes NaN, and every retry at a smaller step starts from that solution. The last
+time point took 1,313 iterations with itl4 at its default and at 100 alike, which is about 13
+retries of 100 iterations down to a step of 6e-21 s.
+
+The first invalid operation was found by running ngspice under gdb with the floating-point
+trap for invalid operations enabled. It falls inside the evaluation of the kit's PSP model. In
+the clockgen testbench at reltol 5e-3 the first one is a logarithm of a negative number in the
+flicker-noise term, which does not reach the solution, and with that logarithm made finite the
+next is a square root of a negative number in the evaluation of XMNDB of the phase-1 driver
+cell, and the run still stops at the same time. The instance was read from the name stored
+beside the evaluated data. In the conversion decks the first invalid operation was the same
+logarithm, in the shifter of cr_neg (extracted core, logic co-simulated) and in the OTA's
+cascode XMPC1 (schematic, controller replaced by sources). At reltol 1e-4 the clockgen
+testbench runs through with no invalid operation. The kit's PSP source has no `$limit`, so ngspice limits
+no Newton step of these devices, and a stage whose input moves a long way within one step is
+extrapolated by its full gain. The stops are therefore not tied to one node of the circuit.
+They follow the step that the truncation control allows at an edge, which is set by reltol and
+trtol together.
+
+| setting on the 20-cycle run (typical, extracted core) | iterations | accepted | rejected | result |
+|---|---|---|---|---|
+| reltol 1e-4, trtol 7, 5 ns cap (the deck) | 64,241 | 14,832 | 4,529 | ran |
+| reltol 1e-3, trtol 2 | 47,024 | 11,392 | 3,044 | ran |
+| reltol 1e-3, trtol 2, 10 ns cap | 43,030 | 9,403 | 3,028 | ran |
+| reltol 1e-4, trtol 25, 10 ns cap | 42,447 | 8,776 | 2,659 | ran |
+| reltol 3e-4, trtol 7 | 47,899 | 11,313 | 2,968 | ran |
+| reltol 1e-3, trtol 7 | | | | stopped at 6.52 us |
+| reltol 1e-4, trtol 50 (controller replaced by sources) | | | | stopped at 4.52 us |
+| reltol 5e-3 (controller replaced by sources) | | | | stopped at 2.52 us |
+
+The Newton tolerance alone hardly matters. With reltol 1e-3 and trtol 0.7, which keeps the
+truncation tolerance of the deck, 30 us of the converter with its controller replaced by
+sources took 83,839 iterations against 88,758 (schematic core), and backward Euler at reltol 1e-3 took 128,299.
+The iterations follow the time points, and the time points follow the truncation tolerance. The
+best settings that ran 20 cycles cut the iterations by a third, and the best of them, trtol 25
+with a 10 ns cap, stopped a whole conversion at the slow corner at 21.0185 us, 18.5 ns after a
+clk rise, where the phase-1 delay ramp reaches its driver. The clockgen testbench alone, run for
+22 us at reltol 2e-3 and 5e-3, stopped in the same way at typical (8.13 us and 4.64 us) and ran
+through at slow and fast. Neither MOS delay capacitors replaced by MIM plates, nor 5 fF on every
+stack node, nor two further inverters between each delay ramp and its driver, nor the comparator
+replaced by a source, nor the test-bus latch removed, nor ideal resistors in place of the rhigh
+devices kept the converter running at reltol 1e-3 for more than 20 us. In the clockgen testbench a weak
+inverter (0.3 um and 0.6 um wide, 2 um long) with 30 fF at its output between each ramp and
+its driver cut the stops from three of nine runs (three corners, reltol 2e-3, 5e-3 and 1e-2) to
+one of nine, which is not yet a margin. The deck therefore keeps Gear, reltol 1e-4, trtol 7 and
+the 5 ns cap, and the halving of the solver work stays open. A phase
+generator in which no high-gain stage is driven by a long linear ramp is the next circuit to try.
