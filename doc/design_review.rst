@@ -181,3 +181,55 @@ are in the README's results and run-time tables, each with the run that made it.
      - The test bus atb had no DC path. It now has 10 MOhm, the direct Newton step is no
        longer skipped, and the loop-gain copy's DC path is 100 MOhm.
      - settling bench at three corners
+
+4 Review of the built converter
+===============================
+
+The built converter was read again with a whole sign-off run on a clean clone and the
+waveforms of its runs. The three cases below bear on the run time and on the error model. The
+others of that review (the OTA's swing, the loops measured on the extracted core, the
+comparator's strobe in its testbench, the setup of the plots and the offset before trim) have
+no run yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - The 18 transistor-level conversions took about 250 of CI's 312 core-minutes, and
+       reltol 1e-3, which halves the Newton iterations, had been dropped because whole
+       conversions stopped on "timestep too small".
+     - high
+     - The conversion bench converts 224 LSB and gives the model's agreement from the same
+       run, so the agreement bench and its three conversions are gone, and the model bench
+       runs in two thirds of its time. The stops were traced to a NaN in the kit's PSP model,
+       whose Newton steps ngspice does not limit, after a step across a delay-ramp edge. No
+       setting that cuts the iterations by more than a third ran through, and trtol 25 with a
+       10 ns cap stopped a whole conversion at slow, so the tolerances stay and the halving is
+       open (design failures, section 32).
+     - README's run-time table and profile; CI log with its /usr/bin/time figures; open
+   * - 21
+     - The model lost about 0.9 fC a cycle more than the transistors, a gain difference of
+       0.06 % that one input could not tell from a constant.
+     - medium
+     - The model's cycle testbench stepped VIN at the clk edge of its input cycle, whose
+       coupling into VCM and VREFN was carried into C_O and q_ref. VIN now steps in a quiet
+       phase 2, and the injection charge was measured at two output and two input levels (at
+       most 0.032 fC apart from the model's charges).
+     - conversion bench (model_agreement from conversion.delta_lsb at every corner); error
+       model note, section 5
+   * - 26
+     - Two of 200 model samples were lost with untraced causes, one overloaded at its
+       252.5 LSB check and one with no figure from the caps testbench.
+     - medium
+     - ngspice's figures and notes went to one file, and a note split a figure line; they now
+       go to separate files. The overloaded sample's offset, +17.05 LSB from +10.3 mV at the
+       OTA, lies beyond the trim range, and the trim procedure now rejects such a sample by
+       name.
+     - make model-yield over 1,000 samples at typical (README); unit tests of the trim
+       procedure

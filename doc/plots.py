@@ -59,7 +59,7 @@ def conversion(run):
     axes.plot(time_us, wave["v(xdut.vcm)"], linewidth=0.8, label="VCM")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("V")
-    axes.set_title("One conversion, 1.28 V on range 0, typical (extracted core)")
+    axes.set_title("One conversion, 224 LSB on range 0, typical (extracted core)")
     axes.legend(loc="upper right", fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()

@@ -116,12 +116,15 @@ other than the core have no layout. The runs named schematic are `signoff sim
 signoff/guerun.toml BENCH --corner CORNER` on the same cells with the core's schematic in place of
 its layout. The runs named sim are `signoff sim signoff/guerun.toml BENCH --corner CORNER` on the
 netlists of commit 8702c4f, and CI2 is the whole of `.ci/run` on a clean clone of commit
-a8715e9, in which every row that CI also judged read as in CI. The specification's rows are listed in the following table.
+a8715e9, in which every row that CI also judged read as in CI. CI3 is the whole of `.ci/run` on a
+clean clone of commit 3a594bd, with the conversion bench at 224 LSB and the model's corrected
+cycle testbench, and it gave every row that CI and CI2 judged on unchanged netlists to the last
+digit printed. The specification's rows are listed in the following table.
 
 | row | limit | typical | slow | fast | netlist, run |
 |---|---|---|---|---|---|
-| conversion_typical, conversion_corners (LSB) | ±2 | -0.67 | -0.32 | -1.08 | extracted, CI |
-| supply_current (mA) | ≤ 0.4 | 0.216 | 0.210 | 0.225 | extracted, CI |
+| conversion_typical, conversion_corners, 224 LSB (LSB) | ±2 | -0.716 | -0.364 | -1.132 | extracted, CI3 |
+| supply_current (mA) | ≤ 0.4 | 0.216 | 0.210 | 0.225 | extracted, CI3 |
 | code_error_trimmed (LSB), checks at 2.5 and 252.5 LSB | ±1 | -0.10, +0.12 | -0.12, +0.10 | -0.12, +0.11 | extracted, CI |
 | gain_range1 to gain_range8, worst of mean ± 3 sigma of 30 (%) | ±0.2 | 0.092 to 0.124 | | | extracted, CI (samples at typical only) |
 | same rows on the schematic (%) | ±0.2 | 0.103 to 0.145 | | | schematic, 30 samples |
@@ -134,9 +137,9 @@ a8715e9, in which every row that CI also judged read as in CI. The specification
 | core_settling (ns), guerun_core | ≤ 400 at slow | | 228.1 | | extracted (Magic's netlist), CI |
 | comparator_decision (ns) | ≤ 50 | 0.91 | 0.98 | 0.89 | schematic, CI |
 | clockgen_cross_nonoverlap (ns), VDDA 3.6 V | 10 to 40 | | 15.3 | | schematic, CI |
-| code_error_model, 45 inputs a sample, 10 samples (LSB) | ±1.5 | -0.219 to +0.182 | -0.212 to +0.200 | -0.293 to +0.312 | model, CI2 |
-| inl_widest, endpoint fit at every code, 10 samples (LSB) | ±0.5 | -0.058 to +0.072 | -0.058 to +0.080 | -0.059 to +0.066 | model, CI2 |
-| model_agreement, model minus transistors at 224 LSB (LSB) | ±0.5 | -0.119 | -0.127 | -0.123 | model and extracted, CI2 |
+| code_error_model, 45 inputs a sample, 10 samples (LSB) | ±1.5 | -0.276 to +0.324 | -0.244 to +0.214 | -0.352 to +0.453 | model, CI3 |
+| inl_widest, endpoint fit at every code, 10 samples (LSB) | ±0.5 | -0.058 to +0.068 | -0.049 to +0.073 | -0.059 to +0.066 | model, CI3 |
+| model_agreement, model minus transistors of the conversion bench at 224 LSB (LSB) | ±0.5 | +0.002 | +0.005 | 0.000 | model and extracted, CI3 |
 | logic_bench, failed checks of 1,015 conversions | 0 | 0 | | | RTL in Icarus, CI2 |
 | logic_reset, output bits unknown after reset | 0 | 0 | | | RTL in Icarus, CI2 |
 | flow_violations | 0 | 0 | | | routed logic, CI2 |
@@ -145,14 +148,17 @@ a8715e9, in which every row that CI also judged read as in CI. The specification
 The error model keeps VREFP 2 % high, as the trimmed bench does, and runs the trim procedure on
 the model of each sample before it converts five inputs on each of the nine ranges. Its
 parameters come from four short testbenches (caps, ota, comparator_offset and cycle), and one
-run takes about 35 s at typical and fast and 48 s at slow. The cycle testbench drives the core
-through the real gr_clockgen, with the logic's inputs from sources of 0.2 ns edges through 2 kΩ. With one G5 unit left out of the netlist and the layout alike (fault
-missing_g5_unit), LVS still matched and range 7 read -10.75 LSB at 252.5 LSB (sim at typical, 2
-samples). The first model drove the core's phases from bench sources, and its agreement missed
-at fast by +0.836 LSB (design failures, section 30). Driven through gr_clockgen, the model reads
--0.840, -0.496 and -1.262 LSB at 224 LSB against -0.716, -0.364 and -1.132 LSB on the
-transistors, and -0.747, -0.386 and -1.165 LSB at mid-scale against the conversion bench's
--0.670, -0.322 and -1.082 LSB. The logic's self-checking testbench runs the controller around a cycle
+run takes 22 to 25 s with other simulations beside it (35 to 37 s before the cycle testbench was
+cut from eight cycles to five, error model note, section 2). The cycle testbench drives the core
+through the real gr_clockgen, with the logic's inputs from sources of 0.2 ns edges through 2 kΩ,
+and steps VIN in a quiet phase 2. With one G5 unit left out of the netlist and the layout alike
+(fault missing_g5_unit), LVS still matched and the row code_error_model failed (CI3). The
+conversion bench runs the model of its corner, without mismatch, beside its transistor
+conversion at the same input and pins, and prints their difference. The model reads -0.714,
+-0.360 and -1.132 LSB at 224 LSB against -0.716, -0.364 and -1.132 LSB on the transistors (CI3).
+Its earlier cycle testbench stepped VIN at the clk edge of its input cycle, which put 0.9 fC of
+that edge into C_O and q_ref, and the model then read -0.840, -0.496 and -1.262 LSB (design
+failures, section 30). The logic's self-checking testbench runs the controller around a cycle
 model of the analog part over 1,015 conversions on every range, with bad range codes, trims at
 both ends, back-to-back conversions and resets inside a conversion, and the planted fault
 first_decision_counted made it report 505 failures. The control logic was routed by the kit's
@@ -169,12 +175,13 @@ The drawn core passed DRC with zero errors and matched its schematic in LVS, and
 fault g5_unit_in_g4 was caught by LVS (CI, guerun_core). It measures 192.3 µm by 278.2 µm and
 adds 2144 fF of wiring capacitance, as the layout note details.
 
-The conversion at mid-scale on the widest range (1.28 V) gave code 127 at typical and fast and
-128 at slow (CI). The integrator stayed between 0.99 V and 1.94 V at typical, 1.05 V and
-1.85 V at slow and 1.08 V and 2.03 V at fast. VCM moved by -0.008 mV from the end of phase 1 to
-the end of phase 2 in cycle 2 and by +0.019 mV in cycle 250 at typical, and by at most 0.014 mV
-at the other corners, while its excursion over the whole conversion, phase-1 kicks included,
-was 70 to 72 mV.
+The conversion at 224 LSB on the widest range (2.249 V) gave code 224 at typical and slow and
+223 at fast (CI3). The integrator stayed between 1.276 V and 2.279 V at typical, 1.191 V and
+2.187 V at slow and 1.360 V and 2.369 V at fast. VCM moved by -0.008 mV from the end of phase 1
+to the end of phase 2 in cycle 2 and by +0.015 mV in cycle 250 at typical, and by at most
+0.016 mV at the other corners, while its excursion over the whole conversion, phase-1 kicks
+included, was 74 to 78 mV. The same conversion at mid-scale (1.28 V) had read -0.670, -0.322 and
+-1.082 LSB (CI).
 
 The trimmed bench draws mismatch from the kit's mismatch sections with seed 12 and keeps VREFP
 2 % high. Its first two conversions found an untrimmed offset of +7.18 LSB at typical, +7.58 LSB
@@ -214,16 +221,25 @@ simulations shared the machine, and the netlist of cc85d35 was run alone, so the
 only roughly. The column with reltol 1e-3 is the fastest setting tried on the netlist of
 cc85d35, with breakpoints forced ahead of the phase edges and a 20 ns step cap. It is not used,
 because whole conversions with it stopped (design failures, sections 25 and 26), and its times
-are left out, because it ran beside other simulations.
+are left out, because it ran beside other simulations. The column 3a594bd is the present deck at
+224 LSB, which has the netlists and solver settings of cc85d35, run beside other simulations.
+Its profile is the profile before and after the work on the solver, because no setting was
+changed.
 
-| figure | first cut | previous netlist | cc85d35 | cc85d35, reltol 1e-3 (dropped) |
-|---|---|---|---|---|
-| equations | 2,415 | 2,322 | 2,128 | 2,128 |
-| accepted time points (a µs) | 19,280 (876) | 14,861 (675) | 15,214 (692) | 6,801 (309) |
-| rejected time points (a µs) | 6,762 (307) | 4,741 (216) | 4,654 (212) | 1,343 (61) |
-| Newton iterations (a point) | 88,877 (3.4) | 66,313 (3.4) | 66,792 (3.4) | 30,852 (3.8) |
-| analysis time (s) | 148.5 | 104.8 | 84.8 | |
-| device loading, factoring, solving (s) | 122.5, 14.5, 5.6 | 82.6, 13.5, 4.2 | 65.6, 11.7, 3.6 | |
+| figure | first cut | previous netlist | cc85d35 | cc85d35, reltol 1e-3 (dropped) | 3a594bd, 224 LSB |
+|---|---|---|---|---|---|
+| equations | 2,415 | 2,322 | 2,128 | 2,128 | 2,128 |
+| accepted time points (a µs) | 19,280 (876) | 14,861 (675) | 15,214 (692) | 6,801 (309) | 14,832 (674) |
+| rejected time points (a µs) | 6,762 (307) | 4,741 (216) | 4,654 (212) | 1,343 (61) | 4,529 (206) |
+| Newton iterations (a point) | 88,877 (3.4) | 66,313 (3.4) | 66,792 (3.4) | 30,852 (3.8) | 64,241 (3.3) |
+| analysis time (s) | 148.5 | 104.8 | 84.8 | | 98.5 |
+| device loading, factoring, solving (s) | 122.5, 14.5, 5.6 | 82.6, 13.5, 4.2 | 65.6, 11.7, 3.6 | | 77.3, 12.9, 4.0 |
+
+The stops of the looser settings were traced to a NaN that the kit's PSP model returns in a
+Newton iterate after a step across a delay-ramp edge, from which every retry starts (design
+failures, section 32). On the same 20-cycle run, reltol 1e-4 with trtol 25 and a 10 ns cap took
+42,447 iterations and reltol 1e-3 with trtol 2 took 47,024, and both ran through, but the first
+stopped a whole conversion at the slow corner at 21.0 µs, so neither was taken.
 
 Run back to back on this machine, the previous phase generator took 1.07 ms of device loading a
 Newton iteration and the present one 0.98 ms, close to the share of the 26 transistors that
@@ -235,25 +251,27 @@ The run times are listed in the following table, with one thread an ngspice run.
 
 | run | time | budget |
 |---|---|---|
-| one conversion at typical, alone (`signoff sim signoff/guerun.toml conversion --corner typical`) | 18.4 min (cc85d35), 18.3 min (f48e0e0, with 20-cycle runs beside it for its last 12 minutes), against about 25 min for the first cut | 8 min (aim 5) |
-| one conversion within CI, 9 runs and more at once on 8 cores | 24 min (CI), 23 min (CI2, 12 at once) | |
-| trimmed bench, two stages of two conversions side by side, within CI | 42 min (CI), 41 to 42 min (CI2) | |
-| one run of the model bench, one corner and sample (sim) | 35 s at typical and fast, 48 s at slow | 60 s |
+| one conversion at typical, alone (`signoff sim signoff/guerun.toml conversion --corner typical`) | 18.4 min (cc85d35), 18.3 min (f48e0e0, with 20-cycle runs beside it for its last 12 minutes), 18.8 min at 224 LSB (working tree of 3a594bd, 1,148 s of processor time, with model testbenches beside it for part of the run), against about 25 min for the first cut | 8 min (aim 5) |
+| one conversion within CI, 9 runs and more at once on 8 cores | 24 min (CI), 23 min (CI2, 12 at once), 23 min (CI3) | |
+| trimmed bench, two stages of two conversions side by side, within CI | 42 min (CI), 41 to 42 min (CI2), 39 to 40 min (CI3) | |
+| one run of the model bench, one corner and sample (sim) | 35 s at typical and fast, 48 s at slow (8702c4f); 22 to 25 s (3a594bd, beside other simulations) | 60 s |
 | logic bench, both Icarus testbenches (sim) | 4.4 s | |
 | flow bench, stock OpenROAD flow on 2 cores (sim) | 2 min 33 s wall, 232 s user | |
 | CI, whole, on 8 cores (clean clones of cc85d35 and 8f60514) | 42 min 44 s, 43 min 44 s | 60 min |
 | CI, processor time (user and system), same runs | 295, 303 core-minutes | 200 core-minutes |
 | CI2, whole, on 8 cores, with the model, agreement, logic and flow benches and their faults (clean clone of a8715e9) | 50 min 47 s | 60 min |
 | CI2, processor time (user and system) | 342 core-minutes | 200 core-minutes |
+| CI3, whole, on 8 cores, 15 transistor-level conversions (clean clone of 3a594bd) | 46 min 52 s | 40 min |
+| CI3, processor time (user and system) | 17,640 s and 122 s, 296 core-minutes | 200 core-minutes |
 
 A conversion is still over its budget, and CI's processor time is over its 200 core-minutes, so
-a machine with 2 cores would not finish CI inside its 120-minute limit. CI2 ended SIGNOFF PASS for
-both configurations. The cause, the rework of
-the phase generator, the merged fingers and the tolerances that were tried and dropped are in
-the design failures, sections 12 to 14, 21 and 25 to 28. The last of these maps 21 settings of
-method, reltol, trtol, chgtol and step cap on the 20-cycle run. The fastest that ran through cut
-the Newton iterations by 30 to 33 %, against the factor of 2.3 that the budget needs, and each
-lies within a factor of two of a setting that stops. Both budgets stand in signoff/pending.
+a machine with 2 cores would not finish CI inside its 120-minute limit. CI3 ended SIGNOFF PASS
+for both configurations in 46 min 52 s. Its 15 conversions take nearly all of its processor
+time, and the three conversions of the agreement bench are gone. The cause, the rework of the
+phase generator, the merged fingers and the tolerances that were tried and dropped are in the
+design failures, sections 12 to 14, 21, 25 to 28 and 32. The fastest settings that ran through
+20 cycles cut the Newton iterations by a third, against the factor of 2.3 that the budget needs,
+and the best of them stopped a whole conversion at slow. The budgets stand in signoff/pending.
 
 ### 5.2 Open items
 

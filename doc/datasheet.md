@@ -124,13 +124,14 @@ A conversion whose residue (V_256 − V_0)/V_step leaves −1.06 … 1.06, or wh
 The rows of the specification are listed in the following table, with their limits and the
 figure at each corner. Each figure names its netlist and the run that made it. Extracted means
 the drawn integrator core extracted with its wiring capacitance and the other cells from their
-schematics. CI means the whole of `.ci/run` on a clean clone of commit cc85d35, and CI2 the same
-on commit a8715e9, which gave the same figures for every row that both judged. The margin
+schematics. CI means the whole of `.ci/run` on a clean clone of commit cc85d35, CI2 the same
+on commit a8715e9 and CI3 the same on commit 3a594bd, which gave the same figures for every row
+that they judged on unchanged netlists. The margin
 is the distance from the worst corner to the nearest limit.
 
 | row | limit | typical | slow | fast | margin | source, run |
 |---|---|---|---|---|---|---|
-| conversion error, mid-scale, untrimmed (LSB) | ±2 | −0.67 | −0.32 | −1.08 | 0.92 | extracted, CI |
+| conversion error, 224 LSB, untrimmed (LSB) | ±2 | −0.716 | −0.364 | −1.132 | 0.868 | extracted, CI3 |
 | code error after trim, range 0, 2.5 and 252.5 LSB (LSB) | ±1 | −0.10, +0.12 | −0.12, +0.10 | −0.12, +0.11 | 0.88 | extracted, CI |
 | gain of ranges 1 to 8 against range 0, mean ± 3σ of 30 (%) | ±0.2 | 0.092 to 0.124 | | | 0.076 | extracted, CI |
 | offset before trim, mean ± 3σ of 30 (mV, stretch) | ±10 | −10.9 | | | −0.9 (missed) | extracted, CI |
@@ -138,9 +139,9 @@ is the distance from the worst corner to the nearest limit.
 | integrator phase margin, phase 2 (deg) | ≥ 60 | 91.4 | 95.3 | 88.9 | 28.9 | extracted, CI |
 | comparator decision at ±1 mV (ns) | ≤ 50 | 0.91 | 0.98 | 0.89 | 49.0 | schematic, CI |
 | supply current (mA) | ≤ 0.4 | 0.216 | 0.210 | 0.225 | 0.175 | extracted, CI |
-| code error after trim, 5 inputs on 9 ranges, 10 samples (LSB) | ±1.5 | -0.219 to +0.182 | -0.212 to +0.200 | -0.293 to +0.312 | 1.188 | model, CI2 |
-| INL of range 0 after trim, every code, 10 samples (LSB) | ±0.5 | -0.058 to +0.072 | -0.058 to +0.080 | -0.059 to +0.066 | 0.420 | model, CI2 |
-| model minus transistors at 224 LSB on range 0 (LSB) | ±0.5 | -0.119 | -0.127 | -0.123 | 0.373 | model and extracted, CI2 |
+| code error after trim, 5 inputs on 9 ranges, 10 samples (LSB) | ±1.5 | −0.276 to +0.324 | −0.244 to +0.214 | −0.352 to +0.453 | 1.047 | model, CI3 |
+| INL of range 0 after trim, every code, 10 samples (LSB) | ±0.5 | −0.058 to +0.068 | −0.049 to +0.073 | −0.059 to +0.066 | 0.427 | model, CI3 |
+| model minus transistors at 224 LSB on range 0 (LSB) | ±0.5 | +0.002 | +0.005 | 0.000 | 0.495 | model and extracted, CI3 |
 | logic testbench, failed checks of 1,015 conversions | 0 | 0 | | | 0 | RTL in Icarus, CI2 |
 | outputs unknown after reset (bits) | 0 | 0 | | | 0 | RTL in Icarus, CI2 |
 | routed control logic, violations | 0 | 0 | | | 0 | OpenROAD flow, CI2 |
@@ -156,8 +157,8 @@ follow every 256 cycles.
 
 ## 8 Curves
 
-One conversion at typical is shown below, with 1.28 V on range 0 (extracted, conversion
-testbench).
+One conversion at typical is shown below, with 2.249 V (224 LSB) on range 0 (extracted,
+conversion testbench, CI3).
 The integrator ramps up by the input charge in every cycle and steps down by V_step when the
 decision removes the reference.
 

@@ -424,3 +424,18 @@ its driver cut the stops from three of nine runs (three corners, reltol 2e-3, 5e
 one of nine, which is not yet a margin. The deck therefore keeps Gear, reltol 1e-4, trtol 7 and
 the 5 ns cap, and the halving of the solver work stays open. A phase
 generator in which no high-gain stage is driven by a long linear ramp is the next circuit to try.
+
+## 33 CI still over its processor budget with one conversion a corner
+
+The conversion bench now converts 224 LSB and gives the model's agreement from the same run, so
+the agreement bench and its three conversions left CI, and the model bench's cycle testbench went
+from eight cycles to five. The 20-cycle profile at typical is the same before and after, because
+no solver setting changed: 2,128 equations, 14,832 accepted and 4,529 rejected time points (674
+and 206 a µs), 64,241 Newton iterations, and 98.5 s of analysis of which device loading took
+77.3 s, factoring 12.9 s and solving 4.0 s, beside other simulations. One whole conversion at
+typical took 18.8 min and 1,148 s of processor time, with model testbenches beside it for part
+of the run. The clean-clone CI of 3a594bd (CI3) ended SIGNOFF PASS for both configurations in
+46 min 52 s on 8 cores, with 17,640 s of user and 122 s of system time, 296 core-minutes. Its 15
+conversions took 23 min each in the conversion bench and 39 to 40 min a corner in the trimmed
+bench. Both budgets, 200 core-minutes and 40 minutes, are missed until a conversion needs about
+half its present solver work (section 32).
