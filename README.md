@@ -165,11 +165,14 @@ first_decision_counted made it report 505 failures. The control logic was routed
 stock OpenROAD flow with the slow and fast Liberty corners and a 5 % derate, as the flow note
 gives.
 
-`make model-yield` runs the model bench over many samples outside CI. Over 200 samples at
-typical it passed 198, with a worst code error after trim of 0.577 LSB and a worst INL of
-0.071 LSB. One sample overloaded its own trim check, and in one a testbench printed no figure
-(model of commit 8702c4f, design failures, section 31). The run over 1,000 samples has not been
-made.
+`make model-yield` runs the model bench over many samples outside CI. Over 1,000 samples at
+typical (seed 21, model of 3a594bd) it passed 997, a yield of 99.7 %, with a worst code error
+after trim of 0.570 LSB and a worst INL of 0.074 LSB. The three other samples (59, 319 and 327)
+were rejected by the trim procedure, because their offsets of +17.05, -16.05 and +18.90 LSB lie
+beyond the trim range of ±15.88 LSB. They come from the offset of the core's OTA, which is open
+(offset_before_trim). The offsets of the 997 had a mean of -0.63 LSB and a sigma of 4.93 LSB. The
+earlier 200-sample run lost one sample to a testbench line split by a note of ngspice, which is
+mended (design failures, section 31).
 
 The drawn core passed DRC with zero errors and matched its schematic in LVS, and the planted
 fault g5_unit_in_g4 was caught by LVS (CI, guerun_core). It measures 192.3 µm by 278.2 µm and

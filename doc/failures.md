@@ -366,7 +366,11 @@ trim_os saturated, and the offset left over drove the check at 252.5 LSB to code
 procedure now rejects an offset or gain error beyond its range by name, before its checks. Run
 again with the present model, the 200 samples gave 199 passes, a worst code error of 0.556 LSB
 and a worst INL of 0.073 LSB, and the one failure is sample 59, out of the trim range. It is a
-yield loss of the circuit, whose offset is open (offset_before_trim).
+yield loss of the circuit, whose offset is open (offset_before_trim). Over 1,000 samples of
+seed 21 (model of 3a594bd, `make model-yield YIELD_JOBS=8`) 997 passed, with a worst code error
+of 0.570 LSB and a worst INL of 0.074 LSB. The three failures, samples 59, 319 and 327, are all
+rejected for offsets beyond the trim range (+17.05, −16.05 and +18.90 LSB), against a sigma of
+4.93 LSB in the others.
 
 ## 32 Looser tolerances stop on a NaN in the transistor model
 

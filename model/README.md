@@ -234,12 +234,16 @@ gr_clockgen with VIN stepped at the clk edge, it read −0.840, −0.496 and −
 deck's input cycle carried 0.9 fC of that edge (section 2).
 
 The trim yield over 200 samples at typical (`make model-yield YIELD_SAMPLES=200`, seed 21, run
-with `-j 3`) is 199
-of 200, with a worst code error after trim of 0.556 LSB and a worst INL of 0.073 LSB. The offsets
+with `-j 3`) is 199 of 200, with a worst code error after trim of 0.556 LSB and a worst INL of 0.073 LSB. The offsets
 of the 199 lie between −12.42 and +12.25 LSB, with a mean of −0.58 LSB and a sigma of 5.04 LSB,
 and their gain errors between −2.163 % and −1.834 %. Sample 59 is rejected by the trim procedure,
 because its offset of +17.05 LSB lies beyond the trim range. It comes from an offset of +10.3 mV
 at the core's OTA, which moves C_sum·V_os = 17.8 LSB of charge a cycle.
+
+Over 1,000 samples of the same seed (`make model-yield YIELD_JOBS=8`, model of 3a594bd) 997
+passed, with a worst code error of 0.570 LSB and a worst INL of 0.074 LSB. Samples 59, 319 and 327
+were rejected for offsets of +17.05, −16.05 and +18.90 LSB, beyond the trim range, and the
+offsets of the others had a mean of −0.63 LSB and a sigma of 4.93 LSB.
 
 With one G5 unit left out of the netlist and the layout (planted fault missing_g5_unit, LVS
 matched), typical sample 2 gave −10.75 LSB on range 7 and the row code_error_model failed. That
