@@ -152,7 +152,7 @@ run takes 22 to 25 s with other simulations beside it (35 to 37 s before the cyc
 cut from eight cycles to five, error model note, section 2). The cycle testbench drives the core
 through the real gr_clockgen, with the logic's inputs from sources of 0.2 ns edges through 2 kΩ,
 and steps VIN in a quiet phase 2. With one G5 unit left out of the netlist and the layout alike
-(fault missing_g5_unit), LVS still matched and the row code_error_model failed (CI3). The
+(fault missing_g5_unit), the row code_error_model failed as the fault requires (CI3). The
 conversion bench runs the model of its corner, without mismatch, beside its transistor
 conversion at the same input and pins, and prints their difference. The model reads -0.714,
 -0.360 and -1.132 LSB at 224 LSB against -0.716, -0.364 and -1.132 LSB on the transistors (CI3).
