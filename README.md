@@ -266,6 +266,8 @@ The run times are listed in the following table, with one thread an ngspice run.
 | CI2, processor time (user and system) | 342 core-minutes | 200 core-minutes |
 | CI3, whole, on 8 cores, 15 transistor-level conversions (clean clone of 3a594bd) | 46 min 52 s | 40 min |
 | CI3, processor time (user and system) | 17,640 s and 122 s, 296 core-minutes | 200 core-minutes |
+| CI4, whole, on 8 cores (clean clone of 0e3d413, the code of CI3 with documents changed) | 48 min 37 s | 40 min |
+| CI4, processor time (user and system) | 18,315 s and 124 s, 307 core-minutes | 200 core-minutes |
 
 A conversion is still over its budget, and CI's processor time is over its 200 core-minutes, so
 a machine with 2 cores would not finish CI inside its 120-minute limit. CI3 ended SIGNOFF PASS
