@@ -59,10 +59,12 @@ def convert(folder, header, title, v_in, range_code=0, trim_os=0, trim_cr=0, vre
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck_text(header, title, v_in, range_code, trim_os, trim_cr, vrefp))
 
-    log = folder / "run.log"
-    with log.open("w") as stream:
+    # ngspice buffers its printed figures but writes its notes unbuffered, so a
+    # shared file can split a figure line. The two streams go to separate files.
+    log, notes = folder / "run.log", folder / "run.err"
+    with log.open("w") as stream, notes.open("w") as errors:
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                                stdout=stream, stderr=subprocess.STDOUT).returncode
+                                stdout=stream, stderr=errors).returncode
     text = log.read_text()
 
     # ngspice exits with 0 after a failed measure and prints no number for it.
@@ -70,9 +72,9 @@ def convert(folder, header, title, v_in, range_code=0, trim_os=0, trim_cr=0, vre
     names = figure_names()
     missing = [name for name in names if not math.isfinite(found.get(name, math.nan))]
     if status != 0:
-        raise DeckError(f"ngspice exited with {status}; see {log}")
-    if failure := FAILURE.search(text):
-        raise DeckError(f"ngspice reported '{failure.group(0).strip()}'; see {log}")
+        raise DeckError(f"ngspice exited with {status}; see {log} and {notes}")
+    if failure := FAILURE.search(text + "\n" + notes.read_text()):
+        raise DeckError(f"ngspice reported '{failure.group(0).strip()}'; see {log} and {notes}")
     if missing:
         raise DeckError(f"no figure for {', '.join(missing)}; see {log}")
     return {name: found[name] for name in names}

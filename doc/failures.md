@@ -443,3 +443,73 @@ of the run. The clean-clone CI of 3a594bd (CI3) ended SIGNOFF PASS for both conf
 conversions took 23 min each in the conversion bench and 39 to 40 min a corner in the trimmed
 bench. Both budgets, 200 core-minutes and 40 minutes, are missed until a conversion needs about
 half its present solver work (section 32).
+
+## 34 A floating stack node carried the Newton iterates away
+
+Section 32 found the NaN but not where the Newton iterates first left the circuit's range. The
+iterates of a failing step were read this time: ngspice was run under gdb with a breakpoint on
+the PSP model's evaluation, the solution vector that ngspice hands to the model was copied at
+every iteration of the last steps, and the nodes were named from a raw file that ngspice's
+batch output writes in matrix order. The deck was the 20-cycle conversion at typical with
+chgtol 1e-12, which stopped at 4.52 µs, 22 ns after a clk fall, with the phase-2 delay ramp q2
+at the threshold of its driver and p2e at 0.2 V. In the step from 4.52207 µs to 4.525 µs
+(2.9 ns), the first three iterates moved no node by more than 2.2 V. The fourth put node zb of
+the gain-trim OAI22 (XGGN) at 177 V, and the following 30 iterates swung between 1e2 and 1e5 V
+at the inner junction and bulk nodes of XGGN, of XGGP and of the gain_sel shifter, until the
+inner source node of XGGP's XMPA2 reached -1.86e7 V and PSP took the square root of -2.7e-9
+there. Every later iterate was NaN.
+
+zb lies between XMPB1, whose gate p2db was high, and XMPB2, whose gate gsel was low while the
+gate's output was low, so XMPB2 passed that low level below its threshold. The node then had
+about 2 fF of junction and no DC path, and in a 3 ns step nothing in the Jacobian held it. The
+trim gates' other stack nodes are left floating in the same way by the static levels of cr_neg,
+os_neg, trim_sel and gain_sel. 50 fF on every inner stack node of the five complex gates of
+gr_clockgen (nand2, nor2, oai21, aoi22, oai22) mends it:
+
+| stack capacitors, chgtol, step cap | runs of 62 µs at typical, slow and fast, or of 22 µs at typical | Newton iterations in 62 µs at typical |
+|---|---|---|
+| none, 1e-14 (default), 5 ns | ran (whole conversions of CI3) | |
+| 50 fF, 1e-14 (default), 5 ns | ran at typical | 181,691 |
+| none, 1e-12, 5 ns | stopped at 5.52 µs (22 µs, typical) | |
+| none, 1e-13, 5 ns | stopped at 16.52 µs (22 µs, typical) | |
+| none, 5e-14, 5 ns | stopped at 20.52 µs (22 µs, typical) | |
+| none, 3e-14, 5 ns | ran (22 µs, typical) | |
+| none, 3e-14, 10 ns | ran | 134,731 |
+| 10 fF, 5e-14, 10 ns | stopped at 20.52 µs (typical), ran at fast | |
+| 20 fF, 5e-14, 10 ns | stopped at 42.52 µs (typical), ran at fast | |
+| 50 fF, 5e-14, 5 ns (the deck) | ran | 132,992 |
+| 50 fF, 5e-14, 10 ns | ran; whole conversions: slow and fast ran, typical stopped at 248.52 µs and one of the trimmed bench's four at 103.52 µs, both at the phase-2 ramp | 123,045 |
+| 50 fF, 5e-14, 20 ns | typical stopped at 3.52 µs, phase-2 ramp; slow and fast ran | 117,542 at slow |
+| 50 fF, 1e-13, 5 ns | ran | 118,437 |
+| 50 fF, 3e-13, 5 ns | ran at typical and slow; fast stopped at 15.02 µs, phase-1 ramp | 98,495 |
+| 50 fF, 1e-12, 5 ns | ran at typical and slow; fast stopped at 8.50 µs, comparator reset at the clk fall | 78,596 |
+
+Neither a stronger pivot threshold (pivrel 0.1 and 0.5, pivtol 1e-10), nor KLU, nor gmin from
+1e-11 to 1e-9 (which changed no count at all) moved the stop of the deck without capacitors.
+Over the cycle from 4 to 5 µs, run to its end without a stop, chgtol 1e-12 took 1,587
+iterations against 2,884 with the default, so the stops, not the edges, had held the looser
+settings back.
+
+Accuracy now bounds the tolerance. The integrator output at the end of each cycle of the
+60-cycle runs was compared with the default run of the same circuit. The difference grows by a
+fixed amount a cycle, which is the change of the switches' injection charge when their gate
+edges are taken in longer steps:
+
+| chgtol, step cap (50 fF on the stack nodes) | drift a cycle | over a conversion of 256 cycles |
+|---|---|---|
+| 3e-14, 10 ns | +0.029 mV | +0.009 LSB |
+| 5e-14, 5 ns | +0.037 mV | +0.011 LSB |
+| 5e-14, 10 ns | +0.036 mV | +0.011 LSB |
+| 1e-13, 5 ns | +0.120 mV | +0.036 LSB |
+| 3e-13, 5 ns (20 cycles) | +0.21 mV | +0.06 LSB |
+| 1e-12, 5 ns (20 cycles) | +0.52 mV | +0.16 LSB |
+
+The capacitors alone moved the integrator by -0.0014 mV a cycle and the iterations by -0.4 %.
+A longer step cap does not change the accuracy, but it lets a step run further along a linear
+delay ramp, where the truncation error is zero, so the driver flips inside one long step. With
+10 ns, two of six whole conversions stopped at the phase-2 ramp, so the cap stays at 5 ns.
+The deck takes chgtol 5e-14 with the 5 ns cap: 27 % fewer iterations than the default, and a
+drift of a fifth of the 0.05 LSB by which a solver setting may move a figure. chgtol is one
+number for the whole circuit, so the logic's edges cannot be loosened further without loosening
+the switches' too, and a conversion with half the solver work needs fewer edges in the phase
+generator, not a looser tolerance.
