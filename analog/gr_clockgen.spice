@@ -5,14 +5,6 @@
 *-------------------------------------------------------------------------------
 * Basic gates on VDDA
 *-------------------------------------------------------------------------------
-* Every inner node of a series stack carries 50 fF (CS). With both devices of
-* its branch off, such a node has only about 2 fF of junction and no DC path.
-* A Newton iterate of a 3 ns time step then moved the pull-up node zb of the
-* gain-trim OAI22 by 177 V, the iterates diverged to 1e7 V at the inner
-* junction nodes of the gate, the kit's PSP model returned a NaN, and the run
-* stopped on "timestep too small" (design failures, section 34). 20 fF still
-* stopped a 62 us run at 42 us; 50 fF ran at every corner. The nodes are
-* internal, and the 50 fF slows only the edges of the gates' outputs.
 .subckt gr_clockgen_inv a y vdd vss
 XMN  y a vss vss sg13_hv_nmos w=0.5u l=0.45u     $ minimum logic stage
 XMP  y a vdd vdd sg13_hv_pmos w=1u l=0.45u       $ twice the NMOS for equal edges
@@ -28,7 +20,6 @@ XMNA y  a x   vss sg13_hv_nmos w=1u l=0.45u      $ two in series, double width
 XMNB x  b vss vss sg13_hv_nmos w=1u l=0.45u      $ two in series, double width
 XMPA y  a vdd vdd sg13_hv_pmos w=1u l=0.45u      $ parallel, one inverter PMOS each
 XMPB y  b vdd vdd sg13_hv_pmos w=1u l=0.45u      $ parallel, one inverter PMOS each
-CSX  x  vss 50f                                  $ stack node, see the note above
 .ends gr_clockgen_nand2
 
 .subckt gr_clockgen_nor2 a b y vdd vss
@@ -36,7 +27,6 @@ XMNA y  a vss vss sg13_hv_nmos w=0.5u l=0.45u    $ parallel, one inverter NMOS e
 XMNB y  b vss vss sg13_hv_nmos w=0.5u l=0.45u    $ parallel, one inverter NMOS each
 XMPA x  a vdd vdd sg13_hv_pmos w=2u l=0.45u      $ two in series, double width
 XMPB y  b x   vdd sg13_hv_pmos w=2u l=0.45u      $ two in series, double width
-CSX  x  vss 50f                                  $ stack node, see the note above
 .ends gr_clockgen_nor2
 
 * y = not ((a1 or a2) and b)
@@ -47,8 +37,6 @@ XMNB  x  b  vss vss sg13_hv_nmos w=1u l=0.45u    $ two levels in series, double 
 XMPA1 z  a1 vdd vdd sg13_hv_pmos w=2u l=0.45u    $ series pair, double width
 XMPA2 y  a2 z   vdd sg13_hv_pmos w=2u l=0.45u    $ series pair, double width
 XMPB  y  b  vdd vdd sg13_hv_pmos w=1u l=0.45u    $ single pull-up
-CSX  x  vss 50f                                  $ stack node, see the note above
-CSZ  z  vss 50f                                  $ stack node, see the note above
 .ends gr_clockgen_oai21
 
 * y = not (a1 and a2 or b1 and b2)
@@ -61,9 +49,6 @@ XMPA1 z  a1 vdd vdd sg13_hv_pmos w=2u l=0.45u    $ two levels in series, double 
 XMPA2 z  a2 vdd vdd sg13_hv_pmos w=2u l=0.45u    $ two levels in series, double width
 XMPB1 y  b1 z   vdd sg13_hv_pmos w=2u l=0.45u    $ two levels in series, double width
 XMPB2 y  b2 z   vdd sg13_hv_pmos w=2u l=0.45u    $ two levels in series, double width
-CSXA xa vss 50f                                  $ stack node, see the note above
-CSXB xb vss 50f                                  $ stack node, see the note above
-CSZ  z  vss 50f                                  $ stack node, see the note above
 .ends gr_clockgen_aoi22
 
 * y = not ((a1 or a2) and (b1 or b2))
@@ -76,9 +61,6 @@ XMPA1 za a1 vdd vdd sg13_hv_pmos w=2u l=0.45u    $ series pair, double width
 XMPA2 y  a2 za  vdd sg13_hv_pmos w=2u l=0.45u    $ series pair, double width
 XMPB1 zb b1 vdd vdd sg13_hv_pmos w=2u l=0.45u    $ series pair, double width
 XMPB2 y  b2 zb  vdd sg13_hv_pmos w=2u l=0.45u    $ series pair, double width
-CSX  x  vss 50f                                  $ stack node, see the note above
-CSZA za vss 50f                                  $ stack node, see the note above
-CSZB zb vss 50f                                  $ stack node, see the note above
 .ends gr_clockgen_oai22
 
 *-------------------------------------------------------------------------------

@@ -152,17 +152,11 @@ CC7 code7 0 10f
 .meas tran vcm_shift_late_mv  param='(vcm_p2_late - vcm_p1_late)*1e3'
 
 * ngspice tightens trtol to 1 once XSPICE devices are present, and trtol 7 is
-* restored here. The header's reltol 1e-4 stays, so every Newton solution keeps its
-* accuracy. chgtol 5e-14 (default 1e-14) loosens the truncation error of charges
-* below 50 fC only, those of the logic gates and switches. A 60-cycle run at typical
-* took 27 % fewer Newton iterations than the default and moved the integrator by
-* 0.037 mV a cycle, 0.011 LSB over a conversion.
-* The bound is accuracy: 1e-13 moved it by 0.12 mV a cycle. The 5 ns cap of tstep
-* keeps the steps short across the linear delay ramps of gr_clockgen: with 10 ns,
-* whole conversions stopped on "timestep too small" at the phase-2 ramp, and so did
-* 5e-14 without the clock generator's stack capacitors (design failures, sections 32
-* and 34).
-.options xtrtol=7 chgtol=5e-14
+* restored here. The header's reltol 1e-4 and the 5 ns step cap of tstep stay.
+* A looser truncation tolerance lets a step cross a delay-ramp edge whose first
+* Newton iterate drives the kit's PSP model, which ngspice does not limit, into
+* a NaN, and every retry then starts from it (design failures, sections 32 and 34).
+.options xtrtol=7
 
 .control
 set num_threads=1

@@ -207,11 +207,13 @@ no run yet.
      - high
      - The conversion bench converts 224 LSB and gives the model's agreement from the same
        run, so the agreement bench and its three conversions are gone, and the model bench
-       runs in two thirds of its time. The stops were traced to a NaN in the kit's PSP model,
-       whose Newton steps ngspice does not limit, after a step across a delay-ramp edge. No
-       setting that cuts the iterations by more than a third ran through, and trtol 25 with a
-       10 ns cap stopped a whole conversion at slow, so the tolerances stay and the halving is
-       open (design failures, section 32).
+       runs in two thirds of its time. The stops were traced to Newton iterates that diverge
+       from the previous solution, which ngspice does not limit for the kit's PSP model, until
+       PSP returns a NaN. The first path found, a floating stack node of the gain-trim gates,
+       was mended with 50 fF on every stack node, and chgtol 5e-14 then cut the iterations by
+       27 % with 0.011 LSB of drift, but whole conversions still stopped at the slow corner
+       through the level shifters and the offset-trim gate. Both changes were taken out, the
+       tolerances stay, and the halving is open (design failures, sections 32 and 34).
      - README's run-time table and profile; CI log with its /usr/bin/time figures; open
    * - 21
      - The model lost about 0.9 fC a cycle more than the transistors, a gain difference of

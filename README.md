@@ -48,7 +48,7 @@ gr_integrator is typed out by `analog/gr_integrator_array.py`, which is committe
 | gr_integrator | folded-cascode OTA, C_I, C_R, C_O, C_T and C_G arrays, every switch, RST, ATB switch, drawn by `layout/gr_integrator.py` | 61 MOS, 42 cap_cmim |
 | gr_comparator | resistor-loaded preamplifier, StrongARM latch, NOR SR hold | 26 MOS, 2 rhigh |
 | gr_bias | cascode bias mirrored from IBIAS, VCM divider from VDDA and a diode level, current-fed Vgs replica, source follower | 16 MOS, 4 rhigh, 5 cap_cmim |
-| gr_clockgen | level shifters, non-overlapping early and late phases, plate gates, level-down of dec | 143 MOS, 2 MOS capacitors, 16 stack capacitors of 50 fF |
+| gr_clockgen | level shifters, non-overlapping early and late phases, plate gates, level-down of dec | 143 MOS, 2 MOS capacitors |
 | guerun_ctrl | cycle count, reset cycle, forced first decision, trim dithers, range decode, code, phase 2 plate controls gated by the decision and launched on the clk fall | SystemVerilog, `rtl/` |
 
 The integrator core is drawn by a KLayout script that places the kit's PCells one at a time
@@ -242,7 +242,12 @@ The stops of the looser settings were traced to a NaN that the kit's PSP model r
 Newton iterate after a step across a delay-ramp edge, from which every retry starts (design
 failures, section 32). On the same 20-cycle run, reltol 1e-4 with trtol 25 and a 10 ns cap took
 42,447 iterations and reltol 1e-3 with trtol 2 took 47,024, and both ran through, but the first
-stopped a whole conversion at the slow corner at 21.0 µs, so neither was taken.
+stopped a whole conversion at the slow corner at 21.0 µs, so neither was taken. Read iterate by
+iterate, the divergence starts at a weakly held node of the phase generator, a floating stack
+node of a trim gate in one run and the weak PMOS of a level shifter in another. 50 fF on every
+stack node with chgtol 5e-14 took 27 % fewer iterations and drifted by 0.011 LSB over a
+conversion, but its clean-clone CI stopped two conversions at the slow corner, so both were
+taken out again (design failures, section 34).
 
 Run back to back on this machine, the previous phase generator took 1.07 ms of device loading a
 Newton iteration and the present one 0.98 ms, close to the share of the 26 transistors that

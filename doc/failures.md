@@ -444,7 +444,7 @@ conversions took 23 min each in the conversion bench and 39 to 40 min a corner i
 bench. Both budgets, 200 core-minutes and 40 minutes, are missed until a conversion needs about
 half its present solver work (section 32).
 
-## 34 A floating stack node carried the Newton iterates away
+## 34 Floating nodes carry the Newton iterates away
 
 Section 32 found the NaN but not where the Newton iterates first left the circuit's range. The
 iterates of a failing step were read this time: ngspice was run under gdb with a breakpoint on
@@ -454,31 +454,31 @@ batch output writes in matrix order. The deck was the 20-cycle conversion at typ
 chgtol 1e-12, which stopped at 4.52 µs, 22 ns after a clk fall, with the phase-2 delay ramp q2
 at the threshold of its driver and p2e at 0.2 V. In the step from 4.52207 µs to 4.525 µs
 (2.9 ns), the first three iterates moved no node by more than 2.2 V. The fourth put node zb of
-the gain-trim OAI22 (XGGN) at 177 V, and the following 30 iterates swung between 1e2 and 1e5 V
-at the inner junction and bulk nodes of XGGN, of XGGP and of the gain_sel shifter, until the
-inner source node of XGGP's XMPA2 reached -1.86e7 V and PSP took the square root of -2.7e-9
-there. Every later iterate was NaN.
+the gain-trim OAI22 (XGGN) at 177 V, and the following 30 iterates, all at the same time point,
+swung between 1e2 and 1e5 V at the inner junction and bulk nodes of XGGN, of XGGP and of the
+gain_sel shifter, until the inner source node of XGGP's XMPA2 reached -1.86e7 V and PSP took
+the square root of -2.7e-9 there. Every later iterate was NaN. The time point was not cut
+after ten iterations: itl4 at 4, 6 and 30 gave the same iteration count to the last digit, so
+with the co-simulated logic ngspice iterates a time point far longer than itl4 says.
 
 zb lies between XMPB1, whose gate p2db was high, and XMPB2, whose gate gsel was low while the
-gate's output was low, so XMPB2 passed that low level below its threshold. The node then had
-about 2 fF of junction and no DC path, and in a 3 ns step nothing in the Jacobian held it. The
-trim gates' other stack nodes are left floating in the same way by the static levels of cr_neg,
-os_neg, trim_sel and gain_sel. 50 fF on every inner stack node of the five complex gates of
-gr_clockgen (nand2, nor2, oai21, aoi22, oai22) mends it:
+gate's output was low, so XMPB2 passed that low level below its threshold. The node had about
+2 fF of junction and no DC path, and in a 3 ns step nothing in the Jacobian held it. 50 fF on
+every inner stack node of the five complex gates of gr_clockgen (nand2, nor2, oai21, aoi22,
+oai22) was tried:
 
 | stack capacitors, chgtol, step cap | runs of 62 µs at typical, slow and fast, or of 22 µs at typical | Newton iterations in 62 µs at typical |
 |---|---|---|
-| none, 1e-14 (default), 5 ns | ran (whole conversions of CI3) | |
+| none, 1e-14 (default), 5 ns | ran (every CI) | |
 | 50 fF, 1e-14 (default), 5 ns | ran at typical | 181,691 |
 | none, 1e-12, 5 ns | stopped at 5.52 µs (22 µs, typical) | |
 | none, 1e-13, 5 ns | stopped at 16.52 µs (22 µs, typical) | |
 | none, 5e-14, 5 ns | stopped at 20.52 µs (22 µs, typical) | |
-| none, 3e-14, 5 ns | ran (22 µs, typical) | |
-| none, 3e-14, 10 ns | ran | 134,731 |
+| none, 3e-14, 10 ns | ran, and one whole conversion at typical ran | 134,731 |
 | 10 fF, 5e-14, 10 ns | stopped at 20.52 µs (typical), ran at fast | |
 | 20 fF, 5e-14, 10 ns | stopped at 42.52 µs (typical), ran at fast | |
-| 50 fF, 5e-14, 5 ns (the deck) | ran | 132,992 |
-| 50 fF, 5e-14, 10 ns | ran; whole conversions: slow and fast ran, typical stopped at 248.52 µs and one of the trimmed bench's four at 103.52 µs, both at the phase-2 ramp | 123,045 |
+| 50 fF, 5e-14, 5 ns | ran; whole conversions: see below | 132,992 |
+| 50 fF, 5e-14, 10 ns | ran; of six whole conversions, typical stopped at 248.52 µs and one of the trimmed bench's at 103.52 µs, both at the phase-2 ramp | 123,045 |
 | 50 fF, 5e-14, 20 ns | typical stopped at 3.52 µs, phase-2 ramp; slow and fast ran | 117,542 at slow |
 | 50 fF, 1e-13, 5 ns | ran | 118,437 |
 | 50 fF, 3e-13, 5 ns | ran at typical and slow; fast stopped at 15.02 µs, phase-1 ramp | 98,495 |
@@ -487,10 +487,9 @@ gr_clockgen (nand2, nor2, oai21, aoi22, oai22) mends it:
 Neither a stronger pivot threshold (pivrel 0.1 and 0.5, pivtol 1e-10), nor KLU, nor gmin from
 1e-11 to 1e-9 (which changed no count at all) moved the stop of the deck without capacitors.
 Over the cycle from 4 to 5 µs, run to its end without a stop, chgtol 1e-12 took 1,587
-iterations against 2,884 with the default, so the stops, not the edges, had held the looser
-settings back.
+iterations against 2,884 with the default.
 
-Accuracy now bounds the tolerance. The integrator output at the end of each cycle of the
+Accuracy bounds the tolerance as well. The integrator output at the end of each cycle of the
 60-cycle runs was compared with the default run of the same circuit. The difference grows by a
 fixed amount a cycle, which is the change of the switches' injection charge when their gate
 edges are taken in longer steps:
@@ -505,11 +504,22 @@ edges are taken in longer steps:
 | 1e-12, 5 ns (20 cycles) | +0.52 mV | +0.16 LSB |
 
 The capacitors alone moved the integrator by -0.0014 mV a cycle and the iterations by -0.4 %.
-A longer step cap does not change the accuracy, but it lets a step run further along a linear
-delay ramp, where the truncation error is zero, so the driver flips inside one long step. With
-10 ns, two of six whole conversions stopped at the phase-2 ramp, so the cap stays at 5 ns.
-The deck takes chgtol 5e-14 with the 5 ns cap: 27 % fewer iterations than the default, and a
-drift of a fifth of the 0.05 LSB by which a solver setting may move a figure. chgtol is one
-number for the whole circuit, so the logic's edges cannot be loosened further without loosening
-the switches' too, and a conversion with half the solver work needs fewer edges in the phase
-generator, not a looser tolerance.
+Whole conversions with the capacitors and the default tolerances moved the conversion figures
+by less than 0.003 LSB (-0.7166, -0.3665 and -1.1332 LSB at typical, slow and fast against
+-0.716, -0.364 and -1.132 in CI3) and the trimmed bench at typical gave -0.0989 and +0.118 LSB
+with trim_os 371 and trim_cr 85. The deck with the capacitors, chgtol 5e-14 and the 5 ns cap
+(27 % fewer iterations) was then run as a clean-clone CI of commit f3ad5d2 on a branch. Its
+conversion at slow stopped at 185.52 µs and the second check conversion of the trimmed bench at
+slow at 242.52 µs, both 20 ns after a clk fall, at the phase-2 ramp, and the run was ended. The
+last iterates, read as above, lay at the weak cross-coupled PMOS of the clk and cr_neg shifters
+(clkb at -6.7e6 V) in the first and at the stack nodes of the offset-trim OAI22 (XGCN), 50 fF
+and all, in the second. A longer step cap makes it worse, because the truncation error of a
+linear delay ramp is zero, so the driver flips inside one long step.
+
+So the stack node was one path of several. Any weakly held node of the phase generator can take
+the divergence, and ngspice does not cut the time point before PSP is driven into a NaN. The
+capacitors and the looser tolerance were taken out, since they cost 0.8 µA and slower plate
+controls and bought no run time at a tolerance that runs through, and the deck keeps reltol
+1e-4, trtol 7, chgtol 1e-14 and the 5 ns cap. A setting that loosens only the logic would need
+per-device tolerances, which ngspice does not have; the halving needs fewer edges in the phase
+generator, or a simulator that limits the Newton steps of PSP.

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-gr_clockgen turns the VDDD-level clock and controls of guerun_ctrl into the VDDA-level switch phases of the integrator, and returns the comparator decision to VDDD. The circuit is in `analog/gr_clockgen.spice` and contains 143 sg13_hv transistors, 2 MOS capacitors and 16 capacitors of 50 fF on the stack nodes of its gates, each device with the reason for its size.
+gr_clockgen turns the VDDD-level clock and controls of guerun_ctrl into the VDDA-level switch phases of the integrator, and returns the comparator decision to VDDD. The circuit is in `analog/gr_clockgen.spice` and contains 143 sg13_hv transistors and 2 MOS capacitors, each device with the reason for its size.
 
 Every VDDD input passes a four-transistor shifter. One input NMOS (w = 2 µm) pulls one node low while the input is high. The second NMOS has its gate on VDDD and its source on the input, so it pulls the other node low while the input is low and no VDDD inverter is needed. The cross-coupled PMOS are long and weak (w = 0.3 µm, l = 2 µm), so that a 1.08 V gate still flips the pair at 3.6 V at the slow corner, and no current flows once the pair has flipped. The static selects s0 to s5 and their complements are the two shifter nodes themselves. The test bus switch (atbs = atb_en and not run) is a shifter of the same kind with the run gating in its pull-down branches.
 
@@ -22,8 +22,6 @@ Each late output is a single gate on p1d, p2d or their complements, as listed in
 | ctn | OAI22 | (p1db or not os_neg) and (p2db or trim_sel) |
 | cgpb | AOI22 | p1d and cr_neg, p2d and gain_sel |
 | cgn | OAI22 | (p1db or cr_neg) and (p2db or gain_sel) |
-
-Every inner node of a series stack in these gates, and in the reset NOR, carries 50 fF. The static levels of os_neg and cr_neg, and the plate controls between their changes, leave some of these nodes with both devices of their branch off, or passing a level below threshold, so that the node has about 2 fF of junction and no DC path. In a conversion with a looser truncation tolerance, a Newton iterate of a 3 ns time step moved such a node (zb of the gain-trim OAI22) by 177 V, the iterates diverged, the kit's PSP model returned a NaN, and the run stopped (guerun design failures, section 34). With 50 fF the node stays within reach of the Newton iteration at every corner, and the capacitors slow only the outputs of these gates: the non-overlap is unchanged and its maximum falls by up to 0.16 ns.
 
 The reset switch is rs = p1e and rst, formed by a NOR of p1eb and the shifted rst complement, with rsb one inverter later. decd is an inverter on VDDD whose gate takes the VDDA-level complement of dec.
 
@@ -55,14 +53,14 @@ The testbench `benches/clockgen.sp` drives every VDDD input through 2 kΩ with 0
 
 | run | VDDA (V) | VDDD (V) | temperature (°C) | non-overlap min (ns) | non-overlap max (ns) | early-to-late (ns) | strobe to p1e (ns) | clk to p1e (ns) | supply (µA) |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 3.3 | 1.2 | 27 | 19.3 | 22.5 | 4.37 | 18.8 | 27.9 | 16.4 |
-| typical, high | 3.6 | 1.2 | 27 | 17.7 | 20.6 | 4.17 | 17.3 | 25.9 | 18.8 |
-| slow | 3.0 | 1.08 | −40 | 18.6 | 22.6 | 4.86 | 18.1 | 28.3 | 13.3 |
-| fast | 3.6 | 1.32 | 85 | 19.6 | 22.3 | 4.01 | 19.1 | 27.4 | 20.3 |
-| slow, crossing | 3.6 | 1.08 | −40 | 15.3 | 18.6 | 4.42 | 14.8 | 24.2 | 17.7 |
-| fast, crossing | 3.0 | 1.32 | 85 | 23.5 | 27.1 | 4.52 | 23.1 | 32.4 | 15.5 |
+| typical | 3.3 | 1.2 | 27 | 19.3 | 22.7 | 4.37 | 18.8 | 27.9 | 15.7 |
+| typical, high | 3.6 | 1.2 | 27 | 17.7 | 20.7 | 4.17 | 17.3 | 25.9 | 18.0 |
+| slow | 3.0 | 1.08 | −40 | 18.6 | 22.7 | 4.86 | 18.1 | 28.3 | 12.6 |
+| fast | 3.6 | 1.32 | 85 | 19.6 | 22.5 | 4.01 | 19.1 | 27.4 | 19.4 |
+| slow, crossing | 3.6 | 1.08 | −40 | 15.3 | 18.7 | 4.42 | 14.8 | 24.2 | 16.8 |
+| fast, crossing | 3.0 | 1.32 | 85 | 23.5 | 27.3 | 4.52 | 23.1 | 32.4 | 14.8 |
 
-The block budget is a non-overlap of 10 to 40 ns at every corner, an early-to-late gap of at least 3 ns, a strobe at least 10 ns ahead of p1e and 40 µA at the typical corner. In all six runs the 48 sampled output levels match the logic functions (logic_errors = 0), p2e and p2d together stay below 21 mV through the cycle with run low while the strobe still toggles, and the strobe rises 1.98 to 2.07 ns after p2d and p2db have fallen and 0.45 to 0.50 ns after the last phase 2 late output. The VDDA current between edges is below 8 nA, against 2 nA before the stack capacitors, because those nodes settle through subthreshold leakage. The stack capacitors added 0.7 to 0.8 µA of supply current, cut the maximum non-overlap by up to 0.16 ns and moved no other time by more than 0.01 ns. The table comes from the testbench deck as `signoff sim signoff/guerun.toml clockgen` writes it (slow corner at 3.6 V), rerun by hand with the process, supplies and temperature of each row, on the netlist with the stack capacitors. The row typical, high and the slow crossing were also run by `signoff sim signoff/guerun.toml clockgen` and gave the same non-overlap.
+The block budget is a non-overlap of 10 to 40 ns at every corner, an early-to-late gap of at least 3 ns, a strobe at least 10 ns ahead of p1e and 40 µA at the typical corner. In all six runs the 48 sampled output levels match the logic functions (logic_errors = 0), p2e and p2d together stay below 21 mV through the cycle with run low while the strobe still toggles, and the strobe rises 1.98 to 2.07 ns after p2d and p2db have fallen and 0.45 to 0.50 ns after the last phase 2 late output. The VDDA current between edges is below 3 nA. The table comes from the testbench deck as signoff writes it for the typical corner, rerun by hand with the process, supplies and temperature of each row. The row typical, high and the slow crossing were also run by `signoff sim signoff/guerun.toml clockgen` and gave the same non-overlap.
 
 The operating point converges by gmin stepping from a start with clk low and from a start with clk high (run high or low, rst high). The direct Newton iteration fails on the cross-coupled shifters, so the testbench keeps `option noopiter`.
 
