@@ -259,7 +259,7 @@ The run times are listed in the following table, with one thread an ngspice run.
 
 | run | time | budget |
 |---|---|---|
-| one conversion at typical, alone (`signoff sim signoff/guerun.toml conversion --corner typical`) | 18.4 min (cc85d35), 18.3 min (f48e0e0, with 20-cycle runs beside it for its last 12 minutes), 18.8 min at 224 LSB (working tree of 3a594bd, 1,148 s of processor time, with model testbenches beside it for part of the run), against about 25 min for the first cut | 8 min (aim 5) |
+| one conversion at typical, alone (`signoff sim signoff/guerun.toml conversion --corner typical`) | 18.4 min (cc85d35), 18.3 min (f48e0e0, with 20-cycle runs beside it for its last 12 minutes), 18.8 min at 224 LSB (working tree of 3a594bd, 1,148 s of processor time, with model testbenches beside it for part of the run), 14.4 min alone on the netlists of 826e035 (867 s of processor time, 860 s of analysis, 766,804 Newton iterations), against about 25 min for the first cut | 8 min (aim 5) |
 | one conversion within CI, 9 runs and more at once on 8 cores | 24 min (CI), 23 min (CI2, 12 at once), 23 min (CI3) | |
 | trimmed bench, two stages of two conversions side by side, within CI | 42 min (CI), 41 to 42 min (CI2), 39 to 40 min (CI3) | |
 | one run of the model bench, one corner and sample (sim) | 35 s at typical and fast, 48 s at slow (8702c4f); 22 to 25 s (3a594bd, beside other simulations) | 60 s |
@@ -273,13 +273,16 @@ The run times are listed in the following table, with one thread an ngspice run.
 | CI3, processor time (user and system) | 17,640 s and 122 s, 296 core-minutes | 200 core-minutes |
 | CI4, whole, on 8 cores (clean clone of 0e3d413, the code of CI3 with documents changed) | 48 min 37 s | 40 min |
 | CI4, processor time (user and system) | 18,315 s and 124 s, 307 core-minutes | 200 core-minutes |
+| CI5, whole, on 8 cores (clean clone of 826e035, the tolerances of CI3 and the deck writer's two ngspice streams) | 50 min 22 s | 40 min |
+| CI5, processor time (user and system) | 18,939 s and 198 s, 319 core-minutes | 200 core-minutes |
 
 A conversion is still over its budget, and CI's processor time is over its 200 core-minutes, so
 a machine with 2 cores would not finish CI inside its 120-minute limit. CI3 ended SIGNOFF PASS
-for both configurations in 46 min 52 s. Its 15 conversions take nearly all of its processor
+for both configurations in 46 min 52 s, and CI5, with the same tolerances, in 50 min 22 s, with every
+row of the specification at the figures of CI3 as this README prints them. Its 15 conversions take nearly all of its processor
 time, and the three conversions of the agreement bench are gone. The cause, the rework of the
 phase generator, the merged fingers and the tolerances that were tried and dropped are in the
-design failures, sections 12 to 14, 21, 25 to 28 and 32. The fastest settings that ran through
+design failures, sections 12 to 14, 21, 25 to 28, 32 and 34. The fastest settings that ran through
 20 cycles cut the Newton iterations by a third, against the factor of 2.3 that the budget needs,
 and the best of them stopped a whole conversion at slow. The budgets stand in signoff/pending.
 

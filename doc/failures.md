@@ -523,3 +523,8 @@ controls and bought no run time at a tolerance that runs through, and the deck k
 1e-4, trtol 7, chgtol 1e-14 and the 5 ns cap. A setting that loosens only the logic would need
 per-device tolerances, which ngspice does not have; the halving needs fewer edges in the phase
 generator, or a simulator that limits the Newton steps of PSP.
+
+The clean-clone CI of 826e035 (CI5), which has the tolerances of CI3 and none of these changes,
+ended SIGNOFF PASS for both configurations in 50 min 22 s with 319 core-minutes, every row at
+its CI3 figure. One conversion at typical on those netlists took 14.4 min alone, 860 s of
+analysis and 766,804 Newton iterations.
