@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from conversion_deck import DeckError, convert  # noqa: E402
+from conversion_deck import convert  # noqa: E402
 from model.error import ErrorModel, error_lsb  # noqa: E402
 from model.parameters import BenchError, measure  # noqa: E402
 from model.ranges import V_REF, WIDEST  # noqa: E402
@@ -45,7 +45,7 @@ def main():
         figures = deck.result()
         for name, value in figures.items():
             print(f"{name} = {value:.10g}")
-    except DeckError as error:
+    except BenchError as error:
         print(f"conversion deck failed: {error}")
         failed = True
     try:

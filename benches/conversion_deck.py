@@ -4,22 +4,15 @@
 import math
 import os
 import re
-import subprocess
 from pathlib import Path
 
+from model.parameters import BenchError, run_ngspice
 from model.ranges import V_REF, decode
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "conversion.sp"
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", re.MULTILINE)
 MEASURE = re.compile(r"^\.meas\w*\s+tran\s+(\w+)", re.IGNORECASE | re.MULTILINE)
-FAILURE = re.compile(r"^\s*(?:Error|Fatal)\b.*|^.*(?:simulation\(s\) aborted|Timestep too small).*",
-                     re.IGNORECASE | re.MULTILINE)
-
-
-class DeckError(RuntimeError):
-    pass
-
 
 def bits(value, count):
     return [(value >> bit) & 1 for bit in range(count)]
@@ -59,22 +52,12 @@ def convert(folder, header, title, v_in, range_code=0, trim_os=0, trim_cr=0, vre
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck_text(header, title, v_in, range_code, trim_os, trim_cr, vrefp))
 
-    # ngspice buffers its printed figures but writes its notes unbuffered, so a
-    # shared file can split a figure line. The two streams go to separate files.
-    log, notes = folder / "run.log", folder / "run.err"
-    with log.open("w") as stream, notes.open("w") as errors:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
-                                stdout=stream, stderr=errors).returncode
-    text = log.read_text()
+    text = run_ngspice(folder)
 
     # ngspice exits with 0 after a failed measure and prints no number for it.
     found = {name.lower(): float(value) for name, value in FIGURE.findall(text)}
     names = figure_names()
     missing = [name for name in names if not math.isfinite(found.get(name, math.nan))]
-    if status != 0:
-        raise DeckError(f"ngspice exited with {status}; see {log} and {notes}")
-    if failure := FAILURE.search(text + "\n" + notes.read_text()):
-        raise DeckError(f"ngspice reported '{failure.group(0).strip()}'; see {log} and {notes}")
     if missing:
-        raise DeckError(f"no figure for {', '.join(missing)}; see {log}")
+        raise BenchError(f"no figure for {', '.join(missing)}; see {folder / 'run.log'}")
     return {name: found[name] for name in names}

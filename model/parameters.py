@@ -13,6 +13,8 @@ DECKS = ROOT / "benches" / "model"
 SCHEMATIC = ROOT / "analog" / "gr_integrator.spice"
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
+STOP = re.compile(r"^\s*(?:Error|Fatal)\b.*|^.*(?:simulation\(s\) aborted|Timestep too small).*",
+                  re.IGNORECASE | re.MULTILINE)
 GROUPS = 6
 PLATES = ("bin0", "bin1", "bin2", "bin3", "bin4", "bin5", "bref", "btrim", "bgain")
 FREQUENCY = 1e3
@@ -103,7 +105,12 @@ def run_deck(name, folder, middle, tail="", parameters=None):
     place = Path(folder) / name
     place.mkdir(parents=True, exist_ok=True)
     (place / "run.sp").write_text(text)
+    return run_ngspice(place)
 
+
+def run_ngspice(place):
+    """Run place/run.sp in ngspice and return what it printed. A non-zero exit, an
+    error or a stopped analysis on either stream raises BenchError."""
     # ngspice buffers its printed figures but writes its notes unbuffered, so a
     # shared file can split a figure line. The two streams go to separate files.
     log, notes = place / "run.log", place / "run.err"
@@ -112,10 +119,9 @@ def run_deck(name, folder, middle, tail="", parameters=None):
                                 stderr=errors).returncode
     output, messages = log.read_text(), notes.read_text()
     if status != 0:
-        raise BenchError(f"deck {name} failed (exit {status}); see {log} and {notes}")
-    if re.search(r"^\s*(Error|.*simulation\(s\) aborted|.*Timestep too small)",
-                 output + "\n" + messages, re.IGNORECASE | re.MULTILINE):
-        raise BenchError(f"deck {name} reported an error; see {log} and {notes}")
+        raise BenchError(f"ngspice exited with {status} in {place}; see {log} and {notes}")
+    if failure := STOP.search(output + "\n" + messages):
+        raise BenchError(f"ngspice reported an error: '{failure.group(0).strip()}'; see {log} and {notes}")
     return output
 
 

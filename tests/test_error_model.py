@@ -226,6 +226,19 @@ def test_error_on_either_stream_fails(fake_ngspice):
         run_deck("ota", folder, "")
 
 
+def test_stop_on_the_error_stream_fails(fake_ngspice):
+    folder = fake_ngspice("echo 'x = 1'\n"
+                          "echo 'doAnalyses: TRAN:  Timestep too small; time = 4.52207e-06' >&2\n")
+    with pytest.raises(BenchError, match="Timestep too small"):
+        run_deck("ota", folder, "")
+
+
+def test_a_figure_named_error_is_no_error(fake_ngspice):
+    # the conversion deck prints error_lsb, which the same runner reads
+    folder = fake_ngspice("echo 'error_lsb = -0.7159'\n")
+    assert figures(run_deck("ota", folder, ""), ["error_lsb"], "ota") == {"error_lsb": -0.7159}
+
+
 def test_caps_deck_reads_the_shared_quiet_state_once(fake_ngspice):
     folder = fake_ngspice("for name in $(sed -n 's/^print //p' run.sp); do\n"
                           "  case $name in *_on) echo \"$name = 2e-09\" ;; *) echo \"$name = 1e-09\" ;; esac\n"

@@ -131,7 +131,7 @@ digit printed. The specification's rows are listed in the following table.
 | offset_before_trim, mean ± 3 sigma of 30 (mV, stretch) | ±10 | -10.9 | | | extracted, CI |
 | integrator_settling (ns) | ≤ 400 at slow | 214.9 | 236.8 | 194.1 | extracted, CI |
 | same row on the schematic (ns) | | 187.1 | 211.4 | 169.8 | schematic |
-| integrator_phase_margin (deg) | ≥ 60 | 91.4 | 95.3 | 88.9 | extracted, CI |
+| integrator_phase_margin (deg) | ≥ 60 | 91.4 | 95.3 | 88.9 | loop copy of schematic OTA and switch beside the extracted core, CI |
 | same row on the schematic (deg) | | 91.9 | 96.3 | 89.3 | schematic |
 | integrator_phase1_margin (deg), project row | ≥ 45 | 53.1 | 53.7 | 53.1 | loop copy of schematic devices, CI |
 | core_settling (ns), guerun_core | ≤ 400 at slow | | 228.1 | | extracted (Magic's netlist), CI |
@@ -246,7 +246,7 @@ stopped a whole conversion at the slow corner at 21.0 µs, so neither was taken.
 iterate, the divergence starts at a weakly held node of the phase generator, a floating stack
 node of a trim gate in one run and the weak PMOS of a level shifter in another. 50 fF on every
 stack node with chgtol 5e-14 took 27 % fewer iterations and drifted by 0.011 LSB over a
-conversion, but its clean-clone CI stopped two conversions at the slow corner, so both were
+conversion (60-cycle runs on the extracted core), but its clean-clone CI stopped two conversions at the slow corner, so both were
 taken out again (design failures, section 34).
 
 Run back to back on this machine, the previous phase generator took 1.07 ms of device loading a
@@ -260,8 +260,8 @@ The run times are listed in the following table, with one thread an ngspice run.
 | run | time | budget |
 |---|---|---|
 | one conversion at typical, alone (`signoff sim signoff/guerun.toml conversion --corner typical`) | 18.4 min (cc85d35), 18.3 min (f48e0e0, with 20-cycle runs beside it for its last 12 minutes), 18.8 min at 224 LSB (working tree of 3a594bd, 1,148 s of processor time, with model testbenches beside it for part of the run), 14.4 min alone on the netlists of 826e035 (867 s of processor time, 860 s of analysis, 766,804 Newton iterations), against about 25 min for the first cut | 8 min (aim 5) |
-| one conversion within CI, 9 runs and more at once on 8 cores | 24 min (CI), 23 min (CI2, 12 at once), 23 min (CI3) | |
-| trimmed bench, two stages of two conversions side by side, within CI | 42 min (CI), 41 to 42 min (CI2), 39 to 40 min (CI3) | |
+| one conversion within CI, 9 runs and more at once on 8 cores | 24 min (CI), 23 min (CI2, 12 at once), 23 min (CI3), 25 min (CI5, 9 at once) | |
+| trimmed bench, two stages of two conversions side by side, within CI | 42 min (CI), 41 to 42 min (CI2), 39 to 40 min (CI3), 43 to 44 min (CI5) | |
 | one run of the model bench, one corner and sample (sim) | 35 s at typical and fast, 48 s at slow (8702c4f); 22 to 25 s (3a594bd, beside other simulations) | 60 s |
 | logic bench, both Icarus testbenches (sim) | 4.4 s | |
 | flow bench, stock OpenROAD flow on 2 cores (sim) | 2 min 33 s wall, 232 s user | |

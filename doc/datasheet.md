@@ -137,7 +137,7 @@ is the distance from the worst corner to the nearest limit.
 | gain of ranges 1 to 8 against range 0, mean ± 3σ of 30 (%) | ±0.2 | 0.092 to 0.124 | | | 0.076 | extracted, CI |
 | offset before trim, mean ± 3σ of 30 (mV, stretch) | ±10 | −10.9 | | | −0.9 (missed) | extracted, CI |
 | integrator settling to 0.1 % (ns) | ≤ 400 | 214.9 | 236.8 | 194.1 | 163 | extracted, CI |
-| integrator phase margin, phase 2 (deg) | ≥ 60 | 91.4 | 95.3 | 88.9 | 28.9 | extracted, CI |
+| integrator phase margin, phase 2 (deg) | ≥ 60 | 91.4 | 95.3 | 88.9 | 28.9 | loop copy of schematic OTA and switch, CI |
 | comparator decision at ±1 mV (ns) | ≤ 50 | 0.91 | 0.98 | 0.89 | 49.0 | schematic, CI |
 | supply current (mA) | ≤ 0.4 | 0.216 | 0.210 | 0.225 | 0.175 | extracted, CI |
 | code error after trim, 5 inputs on 9 ranges, 10 samples (LSB) | ±1.5 | −0.276 to +0.324 | −0.244 to +0.214 | −0.352 to +0.453 | 1.047 | model, CI3 |

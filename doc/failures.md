@@ -360,7 +360,9 @@ Both lost samples were traced with the model of 8702c4f. In sample 94 the caps t
 its figures, but ngspice buffers its output and not its notes, and the two shared one log file.
 Warnings of the comparator's resistor model during gmin stepping moved a buffer boundary into the
 line of the gain trim plate, and a note split it, so the figure could not be read. The two
-streams now go to separate files, and both are searched for errors. Sample 59 has an offset of
+streams now go to separate files, and both are searched for errors. The conversion deck writer now runs ngspice
+through the same function, `model.parameters.run_ngspice`, so one check reads both streams of
+every deck, and a figure named error_lsb is not taken for an error line. Sample 59 has an offset of
 +10.3 mV at the core's OTA, which gives +17.05 LSB, beyond the trim range of ±15.88 LSB. Its
 trim_os saturated, and the offset left over drove the check at 252.5 LSB to code 255. The trim
 procedure now rejects an offset or gain error beyond its range by name, before its checks. Run
@@ -450,8 +452,10 @@ Section 32 found the NaN but not where the Newton iterates first left the circui
 iterates of a failing step were read this time: ngspice was run under gdb with a breakpoint on
 the PSP model's evaluation, the solution vector that ngspice hands to the model was copied at
 every iteration of the last steps, and the nodes were named from a raw file that ngspice's
-batch output writes in matrix order. The deck was the 20-cycle conversion at typical with
-chgtol 1e-12, which stopped at 4.52 µs, 22 ns after a clk fall, with the phase-2 delay ramp q2
+batch output writes in matrix order. Every run of this section is the conversion deck on the
+extracted core with the logic co-simulated, cut to 20 or 60 cycles where it says so and run by
+hand from a `signoff sim` folder, or whole through `signoff sim` or CI. The deck was the 20-cycle
+conversion at typical with chgtol 1e-12, which stopped at 4.52 µs, 22 ns after a clk fall, with the phase-2 delay ramp q2
 at the threshold of its driver and p2e at 0.2 V. In the step from 4.52207 µs to 4.525 µs
 (2.9 ns), the first three iterates moved no node by more than 2.2 V. The fourth put node zb of
 the gain-trim OAI22 (XGGN) at 177 V, and the following 30 iterates, all at the same time point,
