@@ -275,10 +275,12 @@ The run times are listed in the following table, with one thread an ngspice run.
 | CI4, processor time (user and system) | 18,315 s and 124 s, 307 core-minutes | 200 core-minutes |
 | CI5, whole, on 8 cores (clean clone of 826e035, the tolerances of CI3 and the deck writer's two ngspice streams) | 50 min 22 s | 40 min |
 | CI5, processor time (user and system) | 18,939 s and 198 s, 319 core-minutes | 200 core-minutes |
+| CI6, whole, on 8 cores (clean clone of 54fdc40, one ngspice runner for every deck) | 42 min 32 s | 40 min |
+| CI6, processor time (user and system) | 16,195 s and 172 s, 273 core-minutes | 200 core-minutes |
 
 A conversion is still over its budget, and CI's processor time is over its 200 core-minutes, so
 a machine with 2 cores would not finish CI inside its 120-minute limit. CI3 ended SIGNOFF PASS
-for both configurations in 46 min 52 s, and CI5, with the same tolerances, in 50 min 22 s, with every
+for both configurations in 46 min 52 s, and CI5 and CI6, with the same tolerances, in 50 min 22 s and 42 min 32 s, with every
 row of the specification at the figures of CI3 as this README prints them. Its 15 conversions take nearly all of its processor
 time, and the three conversions of the agreement bench are gone. The cause, the rework of the
 phase generator, the merged fingers and the tolerances that were tried and dropped are in the
