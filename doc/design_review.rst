@@ -279,3 +279,27 @@ waveforms of its runs. The cases below have a run each.
        name.
      - make model-yield over 1,000 samples at typical (README); unit tests of the trim
        procedure
+
+5 Review of the converter with the wider-swing OTA
+===================================================
+
+The converter with the wider-swing OTA was read again with the waveforms of a clean-clone
+sign-off run and short block testbenches. The cases below list their fix and the run or
+document that covers it, or say that they are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - The trim flow read V_0 at ATB before each start, where ATB still holds the previous
+       conversion's V_256, so a tester that follows it mistrims good parts or rejects them.
+     - medium
+     - Every trim and check conversion follows a rst_n pulse before V_0 is read. A rejection
+       of a V_0 away from the reset level in `model.trim` and its unit test are open.
+     - datasheet, section 5; README, section 4; open for the procedure

@@ -100,8 +100,10 @@ moves C_G = C_R/16 with the reference in k of every 64 reference cycles, so the 
 C_R·(1 ± k/1024) (sign bit 0 enlarges C_R and lowers the code). The procedure,
 `model.trim.trim`, runs the narrowest range at 20 LSB and the widest at 224 LSB, solves both
 readings together for offset and gain error, sets both pins and checks the widest range at
-2.5 LSB and 252.5 LSB. A conversion whose residue leaves the loop's bounds by more than one trim
-step, or whose code saturates, raises `OverloadError` and sets no pin.
+2.5 LSB and 252.5 LSB. Every one of these conversions follows a rst_n pulse, and V_0 is read at
+ATB before its start, because ATB holds the previous conversion's V_256 until a reset. A
+conversion whose residue leaves the loop's bounds by more than one trim step, or whose code
+saturates, raises `OverloadError` and sets no pin.
 
 ## 5 Results
 

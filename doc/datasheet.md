@@ -112,13 +112,16 @@ Sign bit 1 of trim_os lowers the code, and sign bit 0 of trim_cr enlarges C_R an
 The trim runs once at test, in these steps:
 
 1. Set trim_os and trim_cr to 0 and atb_en high.
-2. Convert 20 LSB on range 8 (12.55 mV). Read code, and read V_0 at ATB before start and V_256 at
-   ATB after done. The transfer error of this conversion is the offset in LSB.
-3. Convert 224 LSB on range 0 (2.249 V) and read the same three values. Its error, less the
-   offset, gives the gain error.
+2. Pulse rst_n low, then read V_0 at ATB before start. Convert 20 LSB on range 8 (12.55 mV),
+   and read code and V_256 at ATB after done. The transfer error of this conversion is the
+   offset in LSB.
+3. Pulse rst_n low again before reading V_0, because ATB holds the last conversion's V_256
+   until a reset. Convert 224 LSB on range 0 (2.249 V) and read the same three values. Its
+   error, less the offset, gives the gain error.
 4. Set trim_os to the offset over 1/16 LSB and trim_cr to the gain error over 1/1024, both
    rounded, with their signs.
-5. Check range 0 at 2.5 LSB and at 252.5 LSB. Both errors must lie within ±1 LSB.
+5. Check range 0 at 2.5 LSB and at 252.5 LSB, each conversion with its own rst_n pulse and V_0
+   reading as in step 3. Both errors must lie within ±1 LSB.
 
 Over 1,000 mismatch samples of the model at typical the procedure trimmed 997 within the limits
 (99.7 %, worst code error 0.570 LSB, model of 3a594bd). The three others had offsets beyond the
