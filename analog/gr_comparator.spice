@@ -1,12 +1,12 @@
 *-------------------------------------------------------------------------------
 * gr_comparator.spice   preamplifier, StrongARM latch and SR hold
 *-------------------------------------------------------------------------------
-.subckt gr_comparator inp inn strobe dec nbias vdda vss
+.subckt gr_comparator inp inn strobe dec pbias vdda vss
 
 *-------------------------------------------------------------------------------
 * Preamplifier
 *-------------------------------------------------------------------------------
-XMT    tail   nbias  vss    vss  sg13_hv_nmos w=10u l=2u       $ one nbias unit, 10 uA static
+XMT    tail   ntail  vss    vss  sg13_hv_nmos w=10u l=2u       $ four times the tail diode, 10 uA static
 XMI1   outn   inp    tail   vss  sg13_hv_nmos w=10u l=1u ng=2  $ 0.5 uA/um, gm/ID 14.7, gm 73 uS
 XMI2   outp   inn    tail   vss  sg13_hv_nmos w=10u l=1u ng=2  $ matched to XMI1, input near 30 fF
 XRL1   vdda   outn   vss    rhigh w=1u l=72u                   $ 100 kOhm, gain 5 to 12 over corners
@@ -51,6 +51,18 @@ CWSS   set    vss    5f
 CWRR   reset  vss    5f
 CWB    decb   vss    5f
 CWD    dec    vss    10f
+
+*-------------------------------------------------------------------------------
+* Tail bias
+*-------------------------------------------------------------------------------
+* The tail gate must not share nbias with the OTA. The tail node follows VOUT, and
+* through XMT's gate-drain capacitance it moved the filtered nbias line by about
+* 1 mV, which recovered in some 100 ns and slowed the integrator's settling. The
+* branch is placed last so that the mismatch draws of the devices above keep
+* their order in every deck.
+XMTP   ntail  pbias  vdda   vdda sg13_hv_pmos w=5u l=2u        $ quarter pbias unit, 2.5 uA
+XMTD   ntail  ntail  vss    vss  sg13_hv_nmos w=2.5u l=2u      $ quarter nbias unit, low-impedance diode
+CWNT   ntail  vss    5f
 .ends gr_comparator
 
 *-------------------------------------------------------------------------------

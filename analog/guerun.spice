@@ -42,7 +42,7 @@ XINT   vin vrefp vrefn vcm vout atb
 *-------------------------------------------------------------------------------
 * Comparator
 *-------------------------------------------------------------------------------
-XCMP   vout vcm strobe dec nbias vdda vss gr_comparator
+XCMP   vout vcm strobe dec pbias vdda vss gr_comparator
 
 * estimated wire loads between cells
 CWVCM  vcm    vss 80f

@@ -25,7 +25,7 @@ RCLK   clock strobe 200
 *-------------------------------------------------------------------------------
 * Device under test and load
 *-------------------------------------------------------------------------------
-Xcmp   inp vcm strobe dec nbias vddc 0 gr_comparator
+Xcmp   inp vcm strobe dec pbias vddc 0 gr_comparator
 
 * Level-down inverter and gating logic
 XNL    decl  dec   0     0    sg13_hv_nmos w=1u l=0.45u

@@ -81,8 +81,8 @@ def broken_core(netlist):
 #-------------------------------------------------------------------------------
 # Loop copies
 #-------------------------------------------------------------------------------
-# Each copy has its own bias cell, references and input source, so that neither
-# loads the other's VCM.
+# Each copy has its own bias cell, comparator, references and input source, so
+# that neither loads the other's VCM.
 COPY = """
 * loop copy, {words}
 IBIAS_{tag}  0 ibias_{tag} 10u
@@ -97,7 +97,11 @@ CIN_{tag}    vin_{tag} 0 2p
 XLOOP_{tag}  vin_{tag} vrefp_{tag} vrefn_{tag} vcm_{tag} vout_{tag} atb_{tag}
 + {pins}
 + nbias_{tag} ncasc_{tag} pbias_{tag} pcasc_{tag} vdda 0 vg_{tag} inm_{tag} gr_integrator_loop
-CCMP_{tag}   vout_{tag} 0 60f
+XCMP_{tag}   vout_{tag} vcm_{tag} lo dec_{tag} pbias_{tag} vdda 0 gr_comparator
+CWOUT_{tag}  vout_{tag} 0 30f
+CWVCM_{tag}  vcm_{tag} 0 80f
+CWNB_{tag}   nbias_{tag} 0 40f
+CDEC_{tag}   dec_{tag} 0 20f
 CATB_{tag}   atb_{tag} 0 2p
 RATB_{tag}   atb_{tag} 0 10meg
 LDC_{tag}    vout_{tag} vg_{tag} 1e9

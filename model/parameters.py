@@ -37,7 +37,7 @@ class BenchError(RuntimeError):
 # Every deck places the cells in this order, and bench-only parts are never kit
 # devices, so one seed draws the same mismatch for each cell in every deck.
 FIXTURE_BIAS = "XBIAS  ibias vcm nbias ncasc pbias pcasc vdda 0 gr_bias"
-FIXTURE_COMPARATOR = "XCMP   {comparator_in} vcm strobe dec nbias vdda 0 gr_comparator"
+FIXTURE_COMPARATOR = "XCMP   {comparator_in} vcm strobe dec pbias vdda 0 gr_comparator"
 FIXTURE_CORE = """XDUT   vin vrefp vrefn {vcm_pin} vout atb p1e p1eb p2e p2eb p1d p1db p2d p2db rs rsb
 + s0 s0b s1 s1b s2 s2b s3 s3b s4 s4b s5 s5b rpb rrn ctpb ctn cgpb cgn atbs atbsb
 + nbias ncasc pbias pcasc vdda 0 gr_integrator"""
