@@ -70,9 +70,9 @@ def conversion(run):
 def settling(run):
     wave = read_raw(run / "spec" / "settling" / "slow" / "settling.raw")
     time_ns = wave["time"] * 1e9
-    window = (time_ns > 1470) & (time_ns < 2000)
+    window = (time_ns > 2470) & (time_ns < 3520)
     figure, axes = plt.subplots(figsize=SIZE)
-    axes.plot(time_ns[window] - 1520, wave["v(vout)"][window], linewidth=0.8)
+    axes.plot(time_ns[window] - 2520, wave["v(vout)"][window], linewidth=0.8)
     axes.set_xlabel("time from the phase-2 edge (ns)")
     axes.set_ylabel("integrator output (V)")
     axes.set_title("Full-scale step on range 8, slow corner (extracted core)")
