@@ -11,6 +11,7 @@ from model.ranges import V_REF, decode
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "conversion.sp"
+IMAGE = ROOT / "build" / "rtl" / "guerun_ctrl"
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", re.MULTILINE)
 MEASURE = re.compile(r"^\.meas\w*\s+tran\s+(\w+)", re.IGNORECASE | re.MULTILINE)
 
@@ -27,6 +28,16 @@ def expand(text):
         else:
             lines.append(line.replace("$ROOT", str(ROOT)))
     return "\n".join(lines)
+
+
+def link_image(folder):
+    """Link the logic's Icarus image into the run folder under the name the deck gives."""
+    if not IMAGE.is_file():
+        raise BenchError(f"no Icarus image {IMAGE}; run make rtl")
+    link = Path(folder) / IMAGE.name
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(IMAGE)
 
 
 def figure_names():
@@ -51,6 +62,7 @@ def convert(folder, header, title, v_in, range_code=0, trim_os=0, trim_cr=0, vre
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck_text(header, title, v_in, range_code, trim_os, trim_cr, vrefp))
+    link_image(folder)
 
     text = run_ngspice(folder)
 

@@ -19,7 +19,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from conversion_deck import DECK, FIGURE, convert, expand  # noqa: E402
+from conversion_deck import DECK, FIGURE, convert, expand, link_image  # noqa: E402
 from model.parameters import BenchError, run_ngspice  # noqa: E402
 from model.ranges import decode  # noqa: E402
 
@@ -128,6 +128,7 @@ def deck_text(header, stop_us=None):
 def back_to_back(folder, header):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck_text(header))
+    link_image(folder)
     found = {name.lower(): float(value) for name, value in FIGURE.findall(run_ngspice(folder))}
     readings = []
     for number in range(1, len(INPUTS) + 1):

@@ -1,15 +1,17 @@
 *-------------------------------------------------------------------------------
 * guerun_ctrl.spice   conversion control co-simulated in Icarus
 *-------------------------------------------------------------------------------
-* The Icarus image is built by make rtl. The path must be absolute because every
-* bench runs in its own folder. A missing image only warns in ngspice and leaves
-* every output low, so a bench must check that a conversion gave a code.
+* The Icarus image is built by make rtl, and each bench links it into the run
+* folder where ngspice runs. ngspice lowercases the path string, so a path from
+* the project's root fails wherever that path holds a capital. A missing image
+* only warns in ngspice and leaves every output low, so a bench must check that a
+* conversion gave a code.
 .subckt guerun_ctrl clk rst_n start range0 range1 range2 range3
 + trim_os0 trim_os1 trim_os2 trim_os3 trim_os4 trim_os5 trim_os6 trim_os7 trim_os8
 + trim_cr0 trim_cr1 trim_cr2 trim_cr3 trim_cr4 trim_cr5 trim_cr6 atb_en decd
 + run rst ref_on trim_sel os_neg gain_sel cr_neg sel0 sel1 sel2 sel3 sel4 sel5 atb
 + code0 code1 code2 code3 code4 code5 code6 code7 done busy vddd vss
-+ params: image="$ROOT/build/rtl/guerun_ctrl"
++ params: image="guerun_ctrl"
 
 *-------------------------------------------------------------------------------
 * Bridges and logic
