@@ -303,3 +303,21 @@ document that covers it, or say that they are open.
      - Every trim and check conversion follows a rst_n pulse before V_0 is read. A rejection
        of a V_0 away from the reset level in `model.trim` and its unit test are open.
      - datasheet, section 5; README, section 4; open for the procedure
+
+The case below was found later in the converter's own runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The comparator's tail gate shared nbias, so VOUT's step kicked the OTA's bias, and
+       settling at slow read 469 ns.
+     - high
+     - The comparator's tail mirrors from a diode of its own.
+     - settling bench loaded by the comparator (integrator_settling, core_settling)

@@ -46,7 +46,7 @@ gr_integrator is typed out by `analog/gr_integrator_array.py`, which is committe
 | cell | contents | devices |
 |---|---|---|
 | gr_integrator | folded-cascode OTA, C_I, C_R, C_O, C_T and C_G arrays, every switch, RST, ATB switch, drawn by `layout/gr_integrator.py` | 61 MOS, 42 cap_cmim |
-| gr_comparator | resistor-loaded preamplifier, StrongARM latch, NOR SR hold | 26 MOS, 2 rhigh |
+| gr_comparator | resistor-loaded preamplifier with its own tail diode, StrongARM latch, NOR SR hold | 28 MOS, 2 rhigh |
 | gr_bias | cascode bias mirrored from IBIAS, VCM divider from VDDA and a diode level, current-fed Vgs replica, source follower | 16 MOS, 3 rhigh, 5 cap_cmim |
 | gr_clockgen | level shifters, non-overlapping early and late phases, plate gates, level-down of dec | 143 MOS, 2 MOS capacitors |
 | guerun_ctrl | cycle count, reset cycle, forced first decision, trim dithers, range decode, code, phase 2 plate controls gated by the decision and launched on the clk fall | SystemVerilog, `rtl/` |
@@ -123,32 +123,34 @@ clean clone of commit 3a594bd, with the conversion bench at 224 LSB and the mode
 cycle testbench, and it gave every row that CI and CI2 judged on unchanged netlists to the last
 digit printed. CI7 is the whole of `.ci/run` on a clean clone of commit efb3803, with the OTA
 and gr_bias of the gr_integrator note, section 4, the settling bench that measures both loop
-gains on the extracted core, KLU in the conversion deck and seed 29 in the trimmed bench. The
-specification's rows are listed in the following table.
+gains on the extracted core, KLU in the conversion deck and seed 29 in the trimmed bench. CI8 is
+the whole of `.ci/run` on a clean clone of commit 709ff6f, with the comparator's own tail diode
+and the settling bench loaded by the comparator, and it ended SIGNOFF PASS for both
+configurations. The specification's rows are listed in the following table, all from CI8.
 
 | row | limit | typical | slow | fast | netlist, run |
 |---|---|---|---|---|---|
-| conversion_typical, conversion_corners, 224 LSB (LSB) | ±2 | -0.668 | -0.401 | -1.008 | extracted, CI7 |
-| supply_current (mA) | ≤ 0.4 | 0.194 | 0.188 | 0.201 | extracted, CI7 |
-| code_error_trimmed (LSB), checks at 2.5 and 252.5 LSB | ±1 | -0.125, -0.181 | -0.086, +0.083 | -0.138, -0.181 | extracted, CI7 |
-| gain_range1 to gain_range8, worst of mean ± 3 sigma of 30 (%) | ±0.2 | 0.095 to 0.153 | | | extracted, CI7 (samples at typical only) |
+| conversion_typical, conversion_corners, 224 LSB (LSB) | ±2 | -0.669 | -0.403 | -1.009 | extracted, CI8 |
+| supply_current (mA) | ≤ 0.4 | 0.197 | 0.191 | 0.205 | extracted, CI8 |
+| code_error_trimmed (LSB), checks at 2.5 and 252.5 LSB | ±1 | -0.125, -0.183 | -0.086, +0.082 | -0.139, -0.181 | extracted, CI8 |
+| gain_range1 to gain_range8, worst of mean ± 3 sigma of 30 (%) | ±0.2 | 0.095 to 0.153 | | | extracted, CI8 (samples at typical only) |
 | same rows on the schematic (%) | ±0.2 | 0.103 to 0.145 | | | schematic, 30 samples |
-| offset_before_trim, mean ± 3 sigma of 30 (mV, stretch) | ±10 | -5.61, +4.06 | | | extracted, CI7 |
-| integrator_settling (ns) | ≤ 400 at slow | 268.7 | 283.0 | 247.6 | extracted, CI7 |
-| integrator_phase_margin (deg) | ≥ 60 | 86.4 | 90.4 | 83.6 | extracted, loop broken at the OTA's inverting input, CI7 |
-| integrator_phase1_margin (deg), project row | ≥ 45 | 59.9 | 59.2 | 60.7 | extracted, loop broken at the OTA's inverting input, CI7 |
-| core_settling (ns), guerun_core | ≤ 400 at slow | | 282.9 | | extracted (Magic's netlist), CI7 |
-| comparator_decision (ns) | ≤ 50 | 0.91 | 0.98 | 0.89 | schematic, CI7 |
-| clockgen_cross_nonoverlap (ns), VDDA 3.6 V | 10 to 40 | | 15.3 | | schematic, CI7 |
-| ota_swing_low, ota_swing_high, margins beyond the excursion with both trims (mV), project rows | ≥ 25 | 196.3, 112.9 | 180.3, 135.6 | 209.3, 53.1 | schematic OTA and gr_bias, CI7 |
-| ota_swing_low_fast_3v0, ota_swing_high_fast_3v0, VDDA 3.0 V (mV), project rows | ≥ 25 | | | 63.4, 62.8 | schematic OTA and gr_bias, CI7 |
-| code_error_model, 45 inputs a sample, 10 samples (LSB) | ±1.5 | -0.231 to +0.331 | -0.241 to +0.267 | -0.204 to +0.355 | model, CI7 |
-| inl_widest, endpoint fit at every code, 10 samples (LSB) | ±0.5 | -0.054 to +0.076 | -0.055 to +0.083 | -0.055 to +0.071 | model, CI7 |
-| model_agreement, model minus transistors of the conversion bench at 224 LSB (LSB) | ±0.5 | +0.002 | +0.005 | +0.005 | model and extracted, CI7 |
-| logic_bench, failed checks of 1,015 conversions | 0 | 0 | | | RTL in Icarus, CI2 |
-| logic_reset, output bits unknown after reset | 0 | 0 | | | RTL in Icarus, CI2 |
-| flow_violations | 0 | 0 | | | routed logic, CI2 |
-| flow setup and hold slack, slow and fast Liberty, 5 % derate (ns) | ≥ 0 | setup 8.771 and 9.367, hold 0.375 and 0.128 | | | routed logic, CI2 |
+| offset_before_trim, mean ± 3 sigma of 30 (mV, stretch) | ±10 | -5.61, +4.06 | | | extracted, CI8 |
+| integrator_settling (ns), VOUT loaded by the comparator | ≤ 400 at slow | 267.9 | 282.8 | 246.3 | extracted, CI8 |
+| integrator_phase_margin (deg) | ≥ 60 | 85.7 | 89.7 | 83.0 | extracted, loop broken at the OTA's inverting input, CI8 |
+| integrator_phase1_margin (deg), project row | ≥ 45 | 60.4 | 60.1 | 60.9 | extracted, loop broken at the OTA's inverting input, CI8 |
+| core_settling (ns), guerun_core | ≤ 400 at slow | | 282.8 | | extracted (Magic's netlist), CI8 |
+| comparator_decision (ns) | ≤ 50 | 0.91 | 0.98 | 0.88 | schematic, CI8 |
+| clockgen_cross_nonoverlap (ns), VDDA 3.6 V | 10 to 40 | | 15.3 | | schematic, CI8 |
+| ota_swing_low, ota_swing_high, margins beyond the excursion with both trims (mV), project rows | ≥ 25 | 196.3, 112.9 | 180.3, 135.6 | 209.3, 53.1 | schematic OTA and gr_bias, CI8 |
+| ota_swing_low_fast_3v0, ota_swing_high_fast_3v0, VDDA 3.0 V (mV), project rows | ≥ 25 | | | 63.4, 62.8 | schematic OTA and gr_bias, CI8 |
+| code_error_model, 45 inputs a sample, 10 samples (LSB) | ±1.5 | -0.128 to +0.426 | -0.189 to +0.391 | -0.162 to +0.443 | model, CI8 |
+| inl_widest, endpoint fit at every code, 10 samples (LSB) | ±0.5 | -0.056 to +0.071 | -0.051 to +0.089 | -0.060 to +0.068 | model, CI8 |
+| model_agreement, model minus transistors of the conversion bench at 224 LSB (LSB) | ±0.5 | +0.003 | +0.009 | +0.006 | model and extracted, CI8 |
+| logic_bench, failed checks of 1,015 conversions | 0 | 0 | | | RTL in Icarus, CI8 |
+| logic_reset, output bits unknown after reset | 0 | 0 | | | RTL in Icarus, CI8 |
+| flow_violations | 0 | 0 | | | routed logic, CI8 |
+| flow setup and hold slack, slow and fast Liberty, 5 % derate (ns) | ≥ 0 | setup 8.771 and 9.367, hold 0.375 and 0.128 | | | routed logic, CI8 |
 
 The error model keeps VREFP 2 % high, as the trimmed bench does, and runs the trim procedure on
 the model of each sample before it converts five inputs on each of the nine ranges. Its
@@ -159,14 +161,14 @@ through the real gr_clockgen, with the logic's inputs from sources of 0.2 ns edg
 and steps VIN in a quiet phase 2. With one G5 unit left out of the netlist and the layout alike
 (fault missing_g5_unit), the row code_error_model failed as the fault requires (CI3). The
 conversion bench runs the model of its corner, without mismatch, beside its transistor
-conversion at the same input and pins, and prints their difference. The model reads -0.666,
--0.396 and -1.004 LSB at 224 LSB against -0.668, -0.401 and -1.008 LSB on the transistors (CI7).
+conversion at the same input and pins, and prints their difference. The model reads -0.665,
+-0.395 and -1.003 LSB at 224 LSB against -0.669, -0.403 and -1.009 LSB on the transistors (CI8).
 Its earlier cycle testbench stepped VIN at the clk edge of its input cycle, which put 0.9 fC of
 that edge into C_O and q_ref, and the model then read -0.840, -0.496 and -1.262 LSB (design
 failures, section 30). The logic's self-checking testbench runs the controller around a cycle
 model of the analog part over 1,015 conversions on every range, with bad range codes, trims at
 both ends, back-to-back conversions and resets inside a conversion, and the planted fault
-first_decision_counted made it report 505 failures. The control logic was routed by the kit's
+first_decision_counted made it report 505 failures (CI8). The control logic was routed by the kit's
 stock OpenROAD flow with the slow and fast Liberty corners and a 5 % derate, as the flow note
 gives.
 
@@ -181,22 +183,22 @@ earlier 200-sample run lost one sample to a testbench line split by a note of ng
 mended (design failures, section 31).
 
 The drawn core passed DRC with zero errors and matched its schematic in LVS, and the planted
-fault g5_unit_in_g4 was caught by LVS (CI7, guerun_core). It measures 56,071 µm² and adds
+fault g5_unit_in_g4 was caught by LVS (CI8, guerun_core). It measures 56,071 µm² and adds
 2405 fF of wiring capacitance, as the layout note details.
 
 The conversion at 224 LSB on the widest range (2.249 V) gave code 224 at typical and slow and
-223 at fast (CI7). The integrator stayed between 1.297 V and 2.304 V at typical, 1.235 V and
-2.238 V at slow and 1.366 V and 2.377 V at fast. VCM moved by -0.008 mV from the end of phase 1
-to the end of phase 2 in cycle 2 and by +0.016 mV in cycle 250 at typical, and by at most
-0.018 mV at the other corners, while its excursion over the whole conversion, phase-1 kicks
+223 at fast (CI8). The integrator stayed between 1.297 V and 2.303 V at typical, 1.237 V and
+2.238 V at slow and 1.366 V and 2.377 V at fast. VCM moved by -0.005 mV from the end of phase 1
+to the end of phase 2 in cycle 2 and by -0.002 mV in cycle 250 at typical, and by at most
+0.008 mV at the other corners, while its excursion over the whole conversion, phase-1 kicks
 included, was 74 to 78 mV. The same conversion at mid-scale (1.28 V) had read -0.670, -0.322 and
 -1.082 LSB (CI).
 
 The trimmed bench draws mismatch from the kit's mismatch sections with seed 29 and keeps VREFP
 2 % high. Its first two conversions found an untrimmed offset of +4.45 LSB at typical, +4.61 LSB
 at slow and +4.27 LSB at fast and a gain error of -1.99 % to -2.01 %, and set trim_os to 328, 330
-and 325 (sign bit and 72, 74 and 69) and trim_cr to 84, 85 and 84 (CI7). The integrator of the
-two check conversions stayed between 0.491 V and 2.421 V at typical, 0.417 V and 2.346 V at slow
+and 325 (sign bit and 72, 74 and 69) and trim_cr to 84, 85 and 84 (CI8). The integrator of the
+two check conversions stayed between 0.491 V and 2.420 V at typical, 0.417 V and 2.346 V at slow
 and 0.552 V and 2.497 V at fast, inside the OTA's half-gain levels at every corner by 17 mV or
 more (at fast, above). Seed 12, which the bench drew before, gives -0.5 LSB of offset with the
 present OTA, below the 4 LSB that the bench needs to exercise the offset trim.
@@ -211,7 +213,7 @@ note, where range 8's mean moved from -0.058 % to -0.004 % (seed 11).
 
 The settling bench breaks the integrator loop at the OTA's inverting input on copies of the
 extracted core, with every wiring capacitor in place. With C_O alone as feedback, as in phase 1,
-the loop crosses unity at 64 to 75 MHz with 59.2 to 60.7 degrees of margin (CI7). It is judged
+the loop crosses unity at 65 to 75 MHz with 60.1 to 60.9 degrees of margin (CI8). It is judged
 by a row of the project's own, integrator_phase1_margin, at 45 degrees. With the OTA that preceded
 the present one, the extracted wiring, most of it on the OTA's inner nodes, on VG and on VOUT,
 took about 7 degrees off what the same core read without it, as section 2.1 of the gr_integrator
@@ -219,13 +221,14 @@ note lists.
 
 The OTA swing testbench puts the half-gain levels 53 to 209 mV beyond the integrator's excursion
 with both trims in one cycle at every corner, and 63 mV beyond it on both sides at fast process
-with VDDA at 3.0 V (schematic OTA and gr_bias, CI7). The bias testbench gives VCM, its kick
+with VDDA at 3.0 V (schematic OTA and gr_bias, CI8). The bias testbench gives VCM, its kick
 recovery within phase 1 and its start-up from a supply ramp at every corner, as the gr_bias note
 lists (schematic). With the OTA and gr_bias that preceded the present ones, the crossed corners,
 slow process with VDDA at 3.6 V and fast process with VDDA at 3.0 V, met every row that applies to
 each block, and with the resistor and capacitor corners crossed against the process every figure
-stayed inside its row's limit (`make crossings`, crossings note). The crossings have not yet been
-run with the present OTA and gr_bias.
+stayed inside its row's limit (`make crossings`, crossings note). The present cells met every
+row at the first two crossings and stayed inside every limit at the last two (crossings note,
+section 3).
 
 ### 5.1 Run times
 
@@ -285,45 +288,28 @@ Newton iteration and the present one 0.98 ms, close to the share of the 26 trans
 went with the held latches. The previous netlist ran there with the present logic image, whose
 plate controls it does not decode, so only its device count compares. The same 20-cycle run of
 the previous netlist took 120.4 s alone at another hour, so the machine's speed moves by more
-than the netlist changed, and the whole conversion below took longer than the earlier figure.
+than the netlist changed.
 The run times are listed in the following table, with one thread an ngspice run.
 
 | run | time | budget |
 |---|---|---|
-| one conversion at typical, alone (`signoff sim signoff/guerun.toml conversion --corner typical`) | 23.2 min alone on the slower machine of CI7 (commit b214032, KLU, present OTA, 1,416 s of user and 8 s of system time, 1,386 s of analysis, 770,056 Newton iterations, error -0.667696 LSB as in CI7), 45.5 min with KLU on the same machine beside eight to eleven other simulations (2,118 s of processor time, 767,466 Newton iterations), 18.4 min (cc85d35), 18.3 min (f48e0e0, with 20-cycle runs beside it for its last 12 minutes), 18.8 min at 224 LSB (working tree of 3a594bd, 1,148 s of processor time, with model testbenches beside it for part of the run), 14.4 min alone on the netlists of 826e035 (867 s of processor time, 860 s of analysis, 766,804 Newton iterations), against about 25 min for the first cut | 8 min (aim 5) |
-| one conversion within CI, 9 runs and more at once on 8 cores | 24 min (CI), 23 min (CI2, 12 at once), 23 min (CI3), 25 min (CI5, 9 at once) | |
-| trimmed bench, two stages of two conversions side by side, within CI | 42 min (CI), 41 to 42 min (CI2), 39 to 40 min (CI3), 43 to 44 min (CI5) | |
-| one run of the model bench, one corner and sample (sim) | 35 s at typical and fast, 48 s at slow (8702c4f); 22 to 25 s (3a594bd, beside other simulations) | 60 s |
+| one conversion at typical, alone (`signoff sim signoff/guerun.toml conversion --corner typical`, netlists of 709ff6f) | 14 min 19 s wall, 871 s of user and 10 s of system time, 855 s of analysis, 769,085 Newton iterations, error -0.668569 LSB as in CI8 | 8 min (aim 5) |
+| one conversion within CI8, 9 at once on 8 cores | 22 to 23 min (1,346 to 1,390 s of analysis, 758,000 to 771,000 Newton iterations) | |
+| trimmed bench within CI8, two stages of two conversions side by side | 22 to 23 min and 15 to 16 min | |
 | logic bench, both Icarus testbenches (sim) | 4.4 s | |
 | flow bench, stock OpenROAD flow on 2 cores (sim) | 2 min 33 s wall, 232 s user | |
-| CI, whole, on 8 cores (clean clones of cc85d35 and 8f60514) | 42 min 44 s, 43 min 44 s | 60 min |
-| CI, processor time (user and system), same runs | 295, 303 core-minutes | 200 core-minutes |
-| CI2, whole, on 8 cores, with the model, agreement, logic and flow benches and their faults (clean clone of a8715e9) | 50 min 47 s | 60 min |
-| CI2, processor time (user and system) | 342 core-minutes | 200 core-minutes |
-| CI3, whole, on 8 cores, 15 transistor-level conversions (clean clone of 3a594bd) | 46 min 52 s | 40 min |
-| CI3, processor time (user and system) | 17,640 s and 122 s, 296 core-minutes | 200 core-minutes |
-| CI4, whole, on 8 cores (clean clone of 0e3d413, the code of CI3 with documents changed) | 48 min 37 s | 40 min |
-| CI4, processor time (user and system) | 18,315 s and 124 s, 307 core-minutes | 200 core-minutes |
-| CI5, whole, on 8 cores (clean clone of 826e035, the tolerances of CI3 and the deck writer's two ngspice streams) | 50 min 22 s | 40 min |
-| CI5, processor time (user and system) | 18,939 s and 198 s, 319 core-minutes | 200 core-minutes |
-| CI6, whole, on 8 cores (clean clone of 54fdc40, one ngspice runner for every deck) | 42 min 32 s | 40 min |
-| CI6, processor time (user and system) | 16,195 s and 172 s, 273 core-minutes | 200 core-minutes |
-| CI7, whole, on 8 cores (clean clone of efb3803, the present OTA, KLU), on a machine that ran the 20-cycle profile at about half the speed of the earlier ones, with other simulations beside it for its first 40 minutes | 1 h 40 min 42 s | 40 min |
-| CI7, processor time (user and system), same run | 36,076 s and 218 s, 605 core-minutes | 200 core-minutes |
-| one conversion within CI7, 9 runs and more at once | 57 min (conversion bench, 3,410 to 3,430 s of analysis, 757,000 to 771,000 Newton iterations) | |
-| trimmed bench within CI7 | 51 min and 39 min for its two stages | |
+| CI8, whole, on 8 cores (clean clone of 709ff6f) | 46 min 57 s | 40 min |
+| CI8, processor time (user and system), same run | 17,282 s and 137 s, 290 core-minutes | 200 core-minutes |
 
 A conversion is still over its budget, and CI's processor time is over its 200 core-minutes, so
-a machine with 2 cores would not finish CI inside its 120-minute limit. CI3 ended SIGNOFF PASS
-for both configurations in 46 min 52 s, and CI5 and CI6, with the same tolerances, in 50 min 22 s and 42 min 32 s, with every
-row of the specification at the figures of CI3. CI7, with the present OTA and KLU, ended SIGNOFF
-PASS for both configurations with 31 of 31 rows and 3 of 3 faults, and its figures are the ones
-this README prints. Its 15 conversions take nearly all of its processor
-time, and the three conversions of the agreement bench are gone. The cause, the rework of the
-phase generator, the merged fingers and the tolerances that were tried and dropped are in the
-design failures, sections 12 to 14, 21, 25 to 28, 32 and 34. The fastest settings that ran through
-20 cycles cut the Newton iterations by a third, against the factor of 2.3 that the budget needs,
-and the best of them stopped a whole conversion at slow. The budgets stand in signoff/pending.
+a machine with 2 cores would not finish CI inside its 120-minute limit. CI8 ended SIGNOFF PASS
+for both configurations with 31 of 31 rows and 3 of 3 faults, and its figures are the ones this
+README prints. Its 15 conversions take nearly all of its processor time. The cause, the rework
+of the phase generator, the merged fingers and the tolerances that were tried and dropped are in
+the design failures, sections 12 to 14, 21, 25 to 28, 32 and 34, and the run times of the earlier
+CI runs in section 46. The fastest settings that ran through 20 cycles cut the Newton iterations
+by a third, against the factor of 2.3 that the budget needs, and the best of them stopped a whole
+conversion at slow. The budgets stand in signoff/pending.
 
 ### 5.2 Open items
 

@@ -11,6 +11,6 @@ The comparator was sized from the following points of the tables.
 | sg13_hv_nmos (preamplifier pair) | 1 | tt | 0.52 | 14.7 | 0.69 |
 | sg13_hv_nmos (preamplifier pair) | 1 | ss | 0.51 | 16.3 | 0.78 |
 | sg13_hv_nmos (preamplifier pair) | 1 | ff | 0.47 | 13.6 | 0.59 |
-| sg13_hv_nmos (tail, nbias unit) | 2 | tt | 0.99 | 8.7 | 0.79 |
+| sg13_hv_nmos (tail, w = 10 µm) | 2 | tt | 0.99 | 8.7 | 0.79 |
 
 The inverter table gives 0.12 to 0.17 ns per fan-out-of-4 stage at L = 0.45 µm and a P/N width ratio of 2.5 at every corner, so the buffers and the SR latch after the latch add well under 1 ns to a decision.

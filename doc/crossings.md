@@ -49,15 +49,20 @@ The operating points of the settling bench converged by gmin stepping at all fou
 ## 3 Findings
 
 The figures of section 2 were taken with the OTA and gr_bias that preceded the redesign of the gr_integrator note, section 4. With those blocks every figure met its row at the first two crossings and lay inside its row's limit at the last two, but the OTA's half-gain levels at fast_low, 0.601 V and 2.108 V (`signoff sim signoff/guerun.toml ota_swing --corner fast --at vdd=3.0`), missed the integrator's excursion of ±0.853 V around VCM (1.352 V) by about 100 mV on each side, so the integrator did not work there. With the present OTA the same command puts them at 0.366 V and 2.358 V around a VCM of 1.389 V, 63.4 mV and 62.8 mV beyond the excursion with both trims in one cycle (rows ota_swing_low_fast_3v0 and ota_swing_high_fast_3v0). The block benches were run again at the four crossings with the present OTA and gr_bias
-(`make crossings` on commit efb3803). Every run exited 0 and every row was met at the first two
-crossings, and the figures named in the following table lie inside their rows' limits at all four.
+(`make crossings` on commit efb3803), and the settling and comparator benches again once the
+settling bench carried the comparator and the comparator its own tail diode
+(`python3 benches/crossings.py --bench settling --bench comparator` on commit 709ff6f). Every run
+exited 0 and every row was met at the first two crossings, and the figures named in the
+following table lie inside their rows' limits at all four. The first five rows come from the
+second run and the last four from the first.
 
 | figure | limit | slow_high | fast_low | slow_bcs | fast_wcs |
 |---|---|---|---|---|---|
-| settle_ns (ns) | ≤ 400 | 279.5 | 252.5 | 233.4 | 298.3 |
-| pm_deg (deg) | ≥ 60 | 86.0 | 86.0 | 88.2 | 85.9 |
-| pm1_deg (deg) | ≥ 45 | 59.2 | 60.6 | 59.2 | 60.7 |
+| settle_ns (ns) | ≤ 400 | 279.0 | 251.4 | 232.0 | 299.6 |
+| pm_deg (deg) | ≥ 60 | 85.3 | 85.4 | 87.4 | 85.3 |
+| pm1_deg (deg) | ≥ 45 | 60.1 | 60.9 | 59.7 | 61.3 |
 | decision_ns (ns) | ≤ 50 | 0.82 | 1.06 | 0.99 | 0.86 |
+| comparator supply (µA) | | 13.7 | 13.8 | 13.2 | 14.3 |
 | VCM (V) | | 1.579 | 1.389 | 1.451 | 1.518 |
 | VCM kick recovery (ns) | | 346 | 203 | 259 | 336 |
 | bias start-up (µs) | | 1.009 | 1.008 | 1.003 | 1.015 |

@@ -139,55 +139,56 @@ figure at each corner. Each figure names its netlist and the run that made it. E
 the drawn integrator core extracted with its wiring capacitance and the other cells from their
 schematics. CI means the whole of `.ci/run` on a clean clone of commit cc85d35, CI2 the same
 on commit a8715e9 and CI3 the same on commit 3a594bd, which gave the same figures for every row
-that they judged on unchanged netlists. CI7 is the same on commit efb3803, with the present OTA
-and gr_bias, whose settling bench measures the loop gain on copies of the extracted core. The
-margin is the distance from the worst corner to the nearest limit.
+that they judged on unchanged netlists. CI8 is the same on commit 709ff6f, with the present
+cells, whose settling bench loads VOUT with the comparator and measures the loop gain on copies
+of the extracted core. Every figure in the table comes from CI8. The margin is the distance from
+the worst corner to the nearest limit.
 
 | row | limit | typical | slow | fast | margin | source, run |
 |---|---|---|---|---|---|---|
-| conversion error, 224 LSB, untrimmed (LSB) | ±2 | −0.668 | −0.401 | −1.008 | 0.992 | extracted, CI7 |
-| code error after trim, range 0, 2.5 and 252.5 LSB (LSB) | ±1 | −0.125, −0.181 | −0.086, +0.083 | −0.138, −0.181 | 0.819 | extracted, CI7 |
-| gain of ranges 1 to 8 against range 0, mean ± 3σ of 30 (%) | ±0.2 | 0.095 to 0.153 | | | 0.047 | extracted, CI7 |
-| offset before trim, mean ± 3σ of 30 (mV, stretch) | ±10 | −5.61, +4.06 | | | 4.39 | extracted, CI7 |
-| integrator settling to 0.1 % (ns) | ≤ 400 | 268.7 | 283.0 | 247.6 | 117.0 | extracted, CI7 |
-| integrator phase margin, phase 2 (deg) | ≥ 60 | 86.4 | 90.4 | 83.6 | 23.6 | extracted, loop broken at the OTA's inverting input, CI7 |
-| comparator decision at ±1 mV (ns) | ≤ 50 | 0.91 | 0.98 | 0.89 | 49.0 | schematic, CI7 |
-| supply current (mA) | ≤ 0.4 | 0.194 | 0.188 | 0.201 | 0.199 | extracted, CI7 |
-| code error after trim, 5 inputs on 9 ranges, 10 samples (LSB) | ±1.5 | −0.231 to +0.331 | −0.241 to +0.267 | −0.204 to +0.355 | 1.145 | model, CI7 |
-| INL of range 0 after trim, every code, 10 samples (LSB) | ±0.5 | −0.054 to +0.076 | −0.055 to +0.083 | −0.055 to +0.071 | 0.417 | model, CI7 |
-| model minus transistors at 224 LSB on range 0 (LSB) | ±0.5 | +0.002 | +0.005 | +0.005 | 0.495 | model and extracted, CI7 |
-| logic testbench, failed checks of 1,015 conversions | 0 | 0 | | | 0 | RTL in Icarus, CI2 |
-| outputs unknown after reset (bits) | 0 | 0 | | | 0 | RTL in Icarus, CI2 |
-| routed control logic, violations | 0 | 0 | | | 0 | OpenROAD flow, CI2 |
-| control logic setup slack, slow and fast Liberty (ns) | ≥ 0 | 8.771, 9.367 | | | 8.771 | OpenROAD flow, 5 % derate, CI2 |
-| control logic hold slack, slow and fast Liberty (ns) | ≥ 0 | 0.375, 0.128 | | | 0.128 | OpenROAD flow, 5 % derate, CI2 |
+| conversion error, 224 LSB, untrimmed (LSB) | ±2 | −0.669 | −0.403 | −1.009 | 0.991 | extracted, CI8 |
+| code error after trim, range 0, 2.5 and 252.5 LSB (LSB) | ±1 | −0.125, −0.183 | −0.086, +0.082 | −0.139, −0.181 | 0.817 | extracted, CI8 |
+| gain of ranges 1 to 8 against range 0, mean ± 3σ of 30 (%) | ±0.2 | 0.095 to 0.153 | | | 0.047 | extracted, CI8 |
+| offset before trim, mean ± 3σ of 30 (mV, stretch) | ±10 | −5.61, +4.06 | | | 4.39 | extracted, CI8 |
+| integrator settling to 0.1 %, comparator on VOUT (ns) | ≤ 400 | 267.9 | 282.8 | 246.3 | 117.2 | extracted, CI8 |
+| integrator phase margin, phase 2 (deg) | ≥ 60 | 85.7 | 89.7 | 83.0 | 23.0 | extracted, loop broken at the OTA's inverting input, CI8 |
+| comparator decision at ±1 mV (ns) | ≤ 50 | 0.91 | 0.98 | 0.88 | 49.0 | schematic, CI8 |
+| supply current (mA) | ≤ 0.4 | 0.197 | 0.191 | 0.205 | 0.195 | extracted, CI8 |
+| code error after trim, 5 inputs on 9 ranges, 10 samples (LSB) | ±1.5 | −0.128 to +0.426 | −0.189 to +0.391 | −0.162 to +0.443 | 1.057 | model, CI8 |
+| INL of range 0 after trim, every code, 10 samples (LSB) | ±0.5 | −0.056 to +0.071 | −0.051 to +0.089 | −0.060 to +0.068 | 0.411 | model, CI8 |
+| model minus transistors at 224 LSB on range 0 (LSB) | ±0.5 | +0.003 | +0.009 | +0.006 | 0.491 | model and extracted, CI8 |
+| logic testbench, failed checks of 1,015 conversions | 0 | 0 | | | 0 | RTL in Icarus, CI8 |
+| outputs unknown after reset (bits) | 0 | 0 | | | 0 | RTL in Icarus, CI8 |
+| routed control logic, violations | 0 | 0 | | | 0 | OpenROAD flow, CI8 |
+| control logic setup slack, slow and fast Liberty (ns) | ≥ 0 | 8.771, 9.367 | | | 8.771 | OpenROAD flow, 5 % derate, CI8 |
+| control logic hold slack, slow and fast Liberty (ns) | ≥ 0 | 0.375, 0.128 | | | 0.128 | OpenROAD flow, 5 % derate, CI8 |
 
 ## 7 Supply current and conversion time
 
-The macro draws 0.194 mA at typical from VDDA, VDDD and IBIAS together over a conversion (0.188
-mA at slow and 0.201 mA at fast, extracted, CI7), of which the bias input is 0.010 mA. A
+The macro draws 0.197 mA at typical from VDDA, VDDD and IBIAS together over a conversion (0.191
+mA at slow and 0.205 mA at fast, extracted, CI8), of which the bias input is 0.010 mA. A
 conversion takes 256 µs at 1 MHz from the start edge to done, and back-to-back conversions
 follow every 256 cycles.
 
 ## 8 Curves
 
 One conversion at typical is shown below, with 2.249 V (224 LSB) on range 0 (extracted,
-conversion testbench, CI3).
+conversion testbench, CI8).
 The integrator ramps up by the input charge in every cycle and steps down by V_step when the
 decision removes the reference.
 
 ![conversion](conversion_waveform.png)
 
-The integrator's settling to a full-scale step on range 8 at the slow corner is shown below
-(extracted, settling testbench).
+The integrator's settling to a full-scale step on range 8 at the slow corner, with the comparator
+on VOUT, is shown below (extracted, settling testbench, CI8).
 
 ![settling](settling_step.png)
 
 The code error after trim of one mismatch sample at typical, on all nine ranges, is shown below
-(model).
+(model, first typical sample of CI8).
 
 ![code error](model_code_error.png)
 
-The drawn integrator core, 192.3 µm by 278.2 µm, is shown below.
+The drawn integrator core, 196.9 µm by 284.7 µm, is shown below.
 
 ![layout](gr_integrator_layout.png)

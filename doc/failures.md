@@ -659,3 +659,57 @@ stands in signoff/pending until the planted fault or the row is settled.
 run in folders of their own, could not include the header from that relative path. The plot
 script now resolves the folder before it hands it on, and `make plots` ran on the clean clone
 of CI7.
+
+## 44 The comparator's tail kicked the OTA's bias line
+
+The settling bench loaded VOUT with 60 fF in place of the comparator, so it never saw the
+comparator's preamplifier tail, whose gate sat on nbias. The tail node follows VOUT, and when
+VOUT rose 0.85 V above VCM it rose by about 0.65 V and pushed charge through the tail device's
+gate-drain capacitance into nbias. nbias sits behind the 50 kOhm filter of gr_bias, moved by
+about 1.3 mV and recovered in some 100 ns, and pbias, pcasc, ncasc and VOUT carried the same
+slow tail. With the comparator placed on VOUT, VCM and nbias as in the top level and a 2 us cycle,
+so that VOUT reaches its settled level, the step deck read 469.0 ns for the step up and
+465.8 ns for the reference step back down at slow (extracted core, the present step deck
+with the comparator of commit af387b2), against 400 ns. The top level co-simulated at slow with a 4 us clock on
+range 8 at 0.16 V read 463.9 ns for its input step. Steps below VCM leave the tail near its rest
+level and were not affected.
+
+The comparator now mirrors its tail from a 2.5 uA diode of its own, fed by a quarter pbias unit,
+and nbias serves the OTA and gr_bias alone. The same step deck reads 268.9 and 282.8 ns at slow,
+and the co-simulated top level 266.0 ns (runs outside the project on the CI deck of the slow
+conversion, clock, start, range and input changed). The branch is placed last in the cell, so
+every device of the converter's top level keeps its mismatch draw, and the trimmed bench found
+the offsets of CI7 again (CI8). The model's testbenches place the core and gr_clockgen after the
+comparator, so their ten samples a corner are new draws, and code_error_model moved from
+-0.241 to +0.355 LSB (CI7) to -0.189 to +0.443 LSB (CI8). Supply current rose by 3 to 4 uA.
+
+## 45 A capital in the clone's path stopped the co-simulation
+
+ngspice lowercases string parameters, and the logic's subcircuit named its Icarus image by an
+absolute path from the project's root. In a clone at /tmp/ci.KsWW the co-simulation loaded
+nothing ("Unable to open input file"), so every conversion of CI ran with its logic outputs low.
+Each conversion run folder now holds a link to build/rtl/guerun_ctrl, and the subcircuit names
+the image relative to the folder where ngspice runs. The next CI ran in /tmp/CI.s72Npv.
+
+## 46 Run times of the earlier CI runs
+
+Every CI run before CI8 missed the run-time budgets, and their times are kept here, as
+`/usr/bin/time` gave them on 8 cores. CI7 ran on a machine that took the 20-cycle profile at
+about half the speed of the others, with other simulations beside it for its first 40 minutes.
+
+| run | commit | wall time | user and system time | one conversion within it | trimmed bench within it |
+|---|---|---|---|---|---|
+| CI | cc85d35 and 8f60514 | 42 min 44 s, 43 min 44 s | 295, 303 core-minutes | 24 min | 42 min |
+| CI2 | a8715e9 | 50 min 47 s | 342 core-minutes | 23 min, 12 at once | 41 to 42 min |
+| CI3 | 3a594bd | 46 min 52 s | 17,640 s and 122 s, 296 core-minutes | 23 min | 39 to 40 min |
+| CI4 | 0e3d413 | 48 min 37 s | 18,315 s and 124 s, 307 core-minutes | | |
+| CI5 | 826e035 | 50 min 22 s | 18,939 s and 198 s, 319 core-minutes | 25 min, 9 at once | 43 to 44 min |
+| CI6 | 54fdc40 | 42 min 32 s | 16,195 s and 172 s, 273 core-minutes | | |
+| CI7 | efb3803 | 1 h 40 min 42 s | 36,076 s and 218 s, 605 core-minutes | 57 min | 51 and 39 min |
+
+One conversion at typical alone took about 25 min for the first cut, 18.4 min on cc85d35,
+18.8 min at 224 LSB on the working tree of 3a594bd with model testbenches beside it, 14.4 min
+on the netlists of 826e035 (867 s of processor time, 766,804 Newton iterations) and 23.2 min on
+the slower machine of CI7 (b214032, 1,416 s of user and 8 s of system time, 770,056 Newton
+iterations). One run of the model bench took 35 s at typical and fast and 48 s at slow on
+8702c4f, and 22 to 25 s on 3a594bd beside other simulations.

@@ -20,9 +20,9 @@ The ports are listed in the following table, in the order of the subcircuit.
 |---|---|---|
 | ibias | in | 10 µA bench current into the reference diode |
 | vcm | out | buffered common-mode reference, 10 pF on the pin |
-| nbias | out | NMOS mirror gate, unit w = 10 µm, l = 2 µm at 10 µA |
+| nbias | out | NMOS mirror gate of the OTA, unit w = 10 µm, l = 2 µm at 10 µA |
 | ncasc | out | NMOS cascode gate |
-| pbias | out | PMOS mirror gate, unit w = 20 µm, l = 2 µm at 10 µA |
+| pbias | out | PMOS mirror gate of the OTA and the comparator's tail diode, unit w = 20 µm, l = 2 µm at 10 µA |
 | pcasc | out | PMOS cascode gate |
 | vdda, vss | supply | 3.0 V to 3.6 V and ground |
 

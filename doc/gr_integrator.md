@@ -39,17 +39,22 @@ every group settles alike. C_R, C_T and C_G use a PMOS alone to VREFP and an NMO
 The settling bench (`benches/settling.py`) runs two decks on the netlist that signoff supplies,
 which in the converter's configuration is the extracted core with its wiring capacitors. The
 step deck (`benches/settling.sp`) drives the core's phases from the bench through 200 Ohm with
-1 ns edges, on range 8 with the full-scale step of 0.16 V. The loop deck holds two more copies
-of the same core, one in phase 2 and one in phase 1, and measures the loop gain of each as
-section 2.1 describes. The results on the extracted core, from
-`signoff sim signoff/guerun.toml settling --corner CORNER`, are listed in the following table,
-with the OTA of section 4 at commit 8815193 and with the earlier OTA at commit 0a18302.
+1 ns edges, on range 8 with the full-scale step of 0.16 V. Its cycle is 2 us with a phase 2 of
+1.48 us, so VOUT reaches the level that it settles to, and the settling time is read against that
+level. Both steps lie above VCM, the input step up from the reset level and the reference step
+back down. VOUT and VCM are loaded by gr_comparator, biased and strobed as in the top level, with
+the top level's wire loads. The loop deck holds two more copies of the same core, each with its
+comparator, one in phase 2 and one in phase 1, and measures the loop gain of each as section 2.1
+describes. The results on the extracted core, from
+`signoff sim signoff/guerun.toml settling --corner CORNER` at commit df2244c, are listed in the
+following table. The rows of the earlier OTA were taken at commit 0a18302 with the step deck of
+that time, which loaded VOUT with 60 fF and read a phase 2 of 480 ns.
 
-| corner | settling to 0.1 % (ns) | phase-2 loop gain at 1 kHz (dB) | phase-2 unity-gain frequency (MHz) | phase-2 margin (deg) | phase-1 unity-gain frequency (MHz) | phase-1 margin (deg) |
+| corner | settling to 0.1 %, up and down (ns) | phase-2 loop gain at 1 kHz (dB) | phase-2 unity-gain frequency (MHz) | phase-2 margin (deg) | phase-1 unity-gain frequency (MHz) | phase-1 margin (deg) |
 |---|---|---|---|---|---|---|
-| typical | 268.7 | 62.9 | 6.36 | 86.4 | 69.4 | 59.9 |
-| slow | 283.0 | 61.9 | 6.57 | 90.4 | 74.7 | 59.2 |
-| fast | 247.6 | 63.4 | 6.26 | 83.6 | 64.4 | 60.7 |
+| typical | 239.9, 267.9 | 62.9 | 6.38 | 85.7 | 69.8 | 60.4 |
+| slow | 268.9, 282.8 | 61.9 | 6.57 | 89.7 | 75.0 | 60.1 |
+| fast | 212.4, 246.3 | 63.4 | 6.29 | 83.0 | 64.9 | 60.9 |
 | typical, earlier OTA | 198.8 | 65.6 | 7.23 | 93.4 | 108.2 | 50.9 |
 | slow, earlier OTA | 220.9 | 65.5 | 7.51 | 97.2 | 118.3 | 51.0 |
 | fast, earlier OTA | 181.4 | 65.7 | 7.14 | 90.7 | 99.5 | 51.3 |
@@ -290,7 +295,7 @@ figures of section 2 are from the extracted core, unless a row names the schemat
 other figures in this note are from the schematic. The phase-1 margins and OTA gains in section
 3 come from a loop-gain deck of that configuration outside the project, on the schematic of that
 time. The phase-1 margin was reached by device sizes alone, and on the extracted core it reads
-59.2 to 60.7 degrees at the three corners (section 2), 14 degrees above the project's row.
+60.1 to 60.9 degrees at the three corners (section 2), 15 degrees above the project's row.
 A larger margin would need an output load capacitor, which also slows phase 2 (on the schematic,
 0.5 pF gave 52 degrees against 46 and cut the phase-2 unity-gain frequency by a fifth).
 

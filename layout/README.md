@@ -116,8 +116,8 @@ signoff/guerun_core.toml`, which ended SIGNOFF PASS.
 | T, wiring capacitance | 257 fF | build/extracted/gr_integrator.spice |
 | VG, wiring capacitance | 148 fF | build/extracted/gr_integrator.spice |
 | VOUT, wiring capacitance | 110 fF | build/extracted/gr_integrator.spice |
-| core_settling at the slow corner, extracted | 282.9 ns (limit 400 ns) | sign-off run within CI7 (clean clone of efb3803) |
-| integrator_settling at the slow corner, schematic | 283.6 ns | `signoff sim signoff/guerun.toml settling --corner slow --schematic`, commit b214032 |
+| core_settling at the slow corner, extracted, comparator load | 282.8 ns (limit 400 ns) | sign-off run within CI8 (clean clone of 709ff6f) |
+| integrator_settling at the slow corner, schematic, comparator load | 282.9 ns | `signoff sim signoff/guerun.toml settling --corner slow --schematic`, commit 709ff6f |
 | LU.b distance | 18.5 µm | `python3 layout/gr_integrator.py build/gds/gr_integrator.gds` |
 
 The schematic carries no estimated wire loads, because LVS refuses ideal elements, so its
