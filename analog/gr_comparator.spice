@@ -55,11 +55,10 @@ CWD    dec    vss    10f
 *-------------------------------------------------------------------------------
 * Tail bias
 *-------------------------------------------------------------------------------
-* The tail gate must not share nbias with the OTA. The tail node follows VOUT, and
-* through XMT's gate-drain capacitance it moved the filtered nbias line by about
-* 1 mV, which recovered in some 100 ns and slowed the integrator's settling. The
-* branch is placed last so that the mismatch draws of the devices above keep
-* their order in every deck.
+* The tail node follows VOUT, and XMT's gate-drain capacitance kicks its gate. The
+* tail therefore mirrors from a diode of its own, because the filtered nbias line
+* would carry the kick into the OTA for some 100 ns. The branch is placed last so
+* that the mismatch draws of the devices above keep their order in every deck.
 XMTP   ntail  pbias  vdda   vdda sg13_hv_pmos w=5u l=2u        $ quarter pbias unit, 2.5 uA
 XMTD   ntail  ntail  vss    vss  sg13_hv_nmos w=2.5u l=2u      $ quarter nbias unit, low-impedance diode
 CWNT   ntail  vss    5f
