@@ -126,7 +126,9 @@ and gr_bias of the gr_integrator note, section 4, the settling bench that measur
 gains on the extracted core, KLU in the conversion deck and seed 29 in the trimmed bench. CI8 is
 the whole of `.ci/run` on a clean clone of commit 709ff6f, with the comparator's own tail diode
 and the settling bench loaded by the comparator, and it ended SIGNOFF PASS for both
-configurations. The specification's rows are listed in the following table, all from CI8.
+configurations. CI9, the same on commit 0018a10, whose code differs from CI8's in one comment,
+gave every figure of CI8 to the last digit printed. The specification's rows are listed in the
+following table, all from CI8.
 
 | row | limit | typical | slow | fast | netlist, run |
 |---|---|---|---|---|---|
@@ -298,13 +300,13 @@ The run times are listed in the following table, with one thread an ngspice run.
 | trimmed bench within CI8, two stages of two conversions side by side | 22 to 23 min and 15 to 16 min | |
 | logic bench, both Icarus testbenches (sim) | 4.4 s | |
 | flow bench, stock OpenROAD flow on 2 cores (sim) | 2 min 33 s wall, 232 s user | |
-| CI8, whole, on 8 cores (clean clone of 709ff6f) | 46 min 57 s | 40 min |
-| CI8, processor time (user and system), same run | 17,282 s and 137 s, 290 core-minutes | 200 core-minutes |
+| CI8 and CI9, whole, on 8 cores (clean clones of 709ff6f and 0018a10) | 46 min 57 s and 46 min 40 s | 40 min |
+| CI8 and CI9, processor time (user and system), same runs | 17,282 s and 137 s, 290 core-minutes; 17,532 s and 136 s, 294 core-minutes | 200 core-minutes |
 
 A conversion is still over its budget, and CI's processor time is over its 200 core-minutes, so
-a machine with 2 cores would not finish CI inside its 120-minute limit. CI8 ended SIGNOFF PASS
-for both configurations with 31 of 31 rows and 3 of 3 faults, and its figures are the ones this
-README prints. Its 15 conversions take nearly all of its processor time. The cause, the rework
+a machine with 2 cores would not finish CI inside its 120-minute limit. CI8 and CI9 ended SIGNOFF
+PASS for both configurations with 31 of 31 rows and 3 of 3 faults, and their figures are the ones
+this README prints. Its 15 conversions take nearly all of its processor time. The cause, the rework
 of the phase generator, the merged fingers and the tolerances that were tried and dropped are in
 the design failures, sections 12 to 14, 21, 25 to 28, 32 and 34, and the run times of the earlier
 CI runs in section 46. The fastest settings that ran through 20 cycles cut the Newton iterations

@@ -141,7 +141,8 @@ schematics. CI means the whole of `.ci/run` on a clean clone of commit cc85d35, 
 on commit a8715e9 and CI3 the same on commit 3a594bd, which gave the same figures for every row
 that they judged on unchanged netlists. CI8 is the same on commit 709ff6f, with the present
 cells, whose settling bench loads VOUT with the comparator and measures the loop gain on copies
-of the extracted core. Every figure in the table comes from CI8. The margin is the distance from
+of the extracted core. Every figure in the table comes from CI8, and CI9, the same on commit
+0018a10 with one comment changed, gave each of them to the last digit printed. The margin is the distance from
 the worst corner to the nearest limit.
 
 | row | limit | typical | slow | fast | margin | source, run |
