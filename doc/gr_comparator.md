@@ -27,7 +27,7 @@ The ports are listed in the following table, in the order of the subcircuit.
 
 ## 3 Operation
 
-dec is valid about 1 ns after the strobe rise and stays valid until the next strobe rise, because the reset phase leaves the SR latch inputs inactive. The preamplifier and its tail diode draw about 13 µA at all times, and the latch and logic draw only switching current. The input capacitance at inp and at inn is 31 fF each, from an ac analysis at 1 MHz at the typical corner with both inputs at VCM, and is the same with strobe low or high.
+dec is valid about 1 ns after the strobe rise and stays valid until the next strobe rise, because the reset phase leaves the SR latch inputs inactive. The preamplifier and its tail diode draw about 13 µA at all times (13.3 µA in an operating point of the comparator testbench at typical, run by hand from its `signoff sim` folder at commit df2244c), and the latch and logic draw only switching current. The input capacitance at inp and at inn is 31 fF each, from an ac analysis at 1 MHz at the typical corner with both inputs at VCM, and is the same with strobe low or high.
 
 The strobe edges reach inp through the preamplifier pair. With the 1 kΩ source of the testbench the kick on inp peaks at about 4 mV within a nanosecond of each strobe edge and is below 15 µV 10 ns later, before the phase 1 switches close. VCM moves by less than 0.3 mV.
 

@@ -53,7 +53,7 @@ that time, which loaded VOUT with 60 fF and read a phase 2 of 480 ns.
 | corner | settling to 0.1 %, up and down (ns) | phase-2 loop gain at 1 kHz (dB) | phase-2 unity-gain frequency (MHz) | phase-2 margin (deg) | phase-1 unity-gain frequency (MHz) | phase-1 margin (deg) |
 |---|---|---|---|---|---|---|
 | typical | 239.9, 267.9 | 62.9 | 6.38 | 85.7 | 69.8 | 60.4 |
-| slow | 268.9, 282.8 | 61.9 | 6.57 | 89.7 | 75.0 | 60.1 |
+| slow | 268.9, 282.8 | 61.9 | 6.58 | 89.7 | 75.0 | 60.1 |
 | fast | 212.4, 246.3 | 63.4 | 6.29 | 83.0 | 64.9 | 60.9 |
 | typical, earlier OTA | 198.8 | 65.6 | 7.23 | 93.4 | 108.2 | 50.9 |
 | slow, earlier OTA | 220.9 | 65.5 | 7.51 | 97.2 | 118.3 | 51.0 |
