@@ -128,7 +128,7 @@ the whole of `.ci/run` on a clean clone of commit 709ff6f, with the comparator's
 and the settling bench loaded by the comparator, and it ended SIGNOFF PASS for both
 configurations. CI9, the same on commit 0018a10, whose code differs from CI8's in one comment,
 gave every figure of CI8 to the last digit printed. The specification's rows are listed in the
-following table, all from CI8.
+following table, all from CI8 except the gain rows on the schematic.
 
 | row | limit | typical | slow | fast | netlist, run |
 |---|---|---|---|---|---|
